@@ -1,10 +1,9 @@
 // Conversion control of the Pesra single-slope ADC.
 // A start samples the sensor reference and ramps the staircase until the comparator trips,
-// and a count outside the window of the selected range ends the conversion with error.
-// The signal is then sampled and ramped the same way with the counter starting from minus the
-// reference count, so it ends holding the difference, which is clamped to 0..255 and reported
-// with valid. The comparator decision is taken on the falling edge, and every output comes
-// from a flop clocked on the rising edge.
+// then does the same with the signal, counting up from minus the reference count. The
+// difference is clamped to 0..255 and reported with valid, and a reference count outside the
+// window of the registered range ends the conversion with error. Between conversions the
+// sample-and-hold tracks vrefs with the integrator held in reset.
 
 module pesra_ctrl (
     input  logic       clk,
@@ -17,15 +16,21 @@ module pesra_ctrl (
     output logic       valid,
     output logic       error,
     output logic       busy,
-    output logic       sh_top,
-    output logic       sh_in,
-    output logic       sh_sel,
+    output logic       sh_top_b,
+    output logic       sel_vin,
+    output logic       sel_vin_b,
+    output logic       sel_vrefs,
+    output logic       sel_vrefs_b,
     output logic       sh_ramp,
+    output logic       sh_ramp_b,
     output logic       int_rst,
+    output logic       int_rst_b,
     output logic       ramp_en,
     output logic       comp_en,
     output logic       range_q,
-    output logic [3:0] trim_q
+    output logic       range_qb,
+    output logic [3:0] trim_q,
+    output logic [3:0] trim_qb
 );
 
     localparam logic [8:0] REF_MIN = 9'd8;
@@ -49,7 +54,7 @@ module pesra_ctrl (
     logic [8:0] count, count_next;
     logic decision;
     logic finish, fail;
-    logic integrator_run;
+    logic top_floating_next, bottom_on_input_next, integrator_run_next;
 
     // comparator decision
     always_ff @(negedge clk or negedge rst_n)
@@ -113,7 +118,11 @@ module pesra_ctrl (
             default: state_next = IDLE;
         endcase
 
-        if (finish || fail) state_next = IDLE;
+        // back to tracking vrefs
+        if (finish || fail) begin
+            state_next = IDLE;
+            signal_half_next = 1'b0;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -129,33 +138,39 @@ module pesra_ctrl (
             count <= count_next;
         end
 
-    // switch controls, decoded from the next state so that each is a flop
+    // switch state of the next clock
+    assign top_floating_next = state_next == HOLD || state_next == CONNECT
+                               || state_next == RELEASE || state_next == RAMP;
+    assign bottom_on_input_next = state_next == IDLE || state_next == SAMPLE || state_next == HOLD;
+    assign integrator_run_next = state_next == RELEASE || state_next == RAMP;
+
+    // Each enable pair is one flop and an inverter, and every flop idles at 0. A model whose
+    // flops start at 0, as Verilator's do, is then in the idle state before its first clock.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             busy <= 1'b0;
-            sh_top <= 1'b0;
-            sh_in <= 1'b0;
-            sh_sel <= 1'b0;
+            sh_top_b <= 1'b0;
+            sel_vin <= 1'b0;
+            sel_vrefs_b <= 1'b0;
             sh_ramp <= 1'b0;
-            integrator_run <= 1'b0;
+            int_rst_b <= 1'b0;
             ramp_en <= 1'b0;
             comp_en <= 1'b0;
         end else begin
             busy <= state_next != IDLE;
-            sh_top <= state_next == SAMPLE;
-            sh_in <= state_next == SAMPLE || state_next == HOLD;
-            // sh_sel holds through the whole signal half, so that it never moves on the edge
-            // where sh_in turns off with the top plates floating
-            sh_sel <= state_next != IDLE && signal_half_next;
-            sh_ramp <= state_next == CONNECT || state_next == RELEASE || state_next == RAMP;
-            integrator_run <= state_next == RELEASE || state_next == RAMP;
+            sh_top_b <= top_floating_next;
+            sel_vin <= bottom_on_input_next && signal_half_next;
+            sel_vrefs_b <= !(bottom_on_input_next && !signal_half_next);
+            sh_ramp <= !bottom_on_input_next;
+            int_rst_b <= integrator_run_next;
             ramp_en <= state_next == RAMP;
-            comp_en <= state_next == RELEASE || state_next == RAMP;
+            comp_en <= integrator_run_next;
         end
 
-    // The integrator reset comes from the inverted output of a flop that resets to 0, so a
-    // model whose flops start at 0, as Verilator's do, is in reset before its first clock.
-    assign int_rst = !integrator_run;
+    assign sel_vin_b = !sel_vin;
+    assign sel_vrefs = !sel_vrefs_b;
+    assign sh_ramp_b = !sh_ramp;
+    assign int_rst = !int_rst_b;
 
     // result and registered pins
     always_ff @(posedge clk or negedge rst_n)
@@ -177,5 +192,8 @@ module pesra_ctrl (
             code <= count[8] ? 8'd0 : count[7:0];
             valid <= 1'b1;
         end
+
+    assign range_qb = !range_q;
+    assign trim_qb = ~trim_q;
 
 endmodule

@@ -11,10 +11,12 @@ rtl: $(VERILATOR_DIR)/pesra_ctrl.so $(VERILATOR_DIR)/Load/cosim_load.log
 
 # vlnggen takes its library name from a .v source, so with .sv sources it writes
 # a file named .so, and it exits 0 even when Verilator fails.
+# Every flop of pesra_ctrl idles at 0, so --x-initial 0 starts the model idle before reset
+# instead of leaving its first state to the runtime's random-reset setting.
 $(VERILATOR_DIR)/pesra_ctrl.so: $(LOGIC_SOURCES)
 	rm -rf $(VERILATOR_DIR)
 	mkdir -p $(VERILATOR_DIR)
-	cd $(VERILATOR_DIR) && ngspice $(VLNGGEN) -- -Wall --top-module pesra_ctrl_cosim \
+	cd $(VERILATOR_DIR) && ngspice $(VLNGGEN) -- -Wall --x-initial 0 --top-module pesra_ctrl_cosim \
 	    $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1 || true
 	@test -f $(VERILATOR_DIR)/.so || { cat $(VERILATOR_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(VERILATOR_DIR)/.so $@

@@ -20,15 +20,17 @@ module pesra_ctrl_tb;
 
     logic [7:0] code;
     logic valid, error, busy;
-    logic sh_top, sh_in, sh_sel, sh_ramp, int_rst, ramp_en, comp_en;
-    logic range_q;
-    logic [3:0] trim_q;
+    logic sh_top_b, sel_vin, sel_vin_b, sel_vrefs, sel_vrefs_b, sh_ramp, sh_ramp_b;
+    logic int_rst, int_rst_b, ramp_en, comp_en;
+    logic range_q, range_qb;
+    logic [3:0] trim_q, trim_qb;
 
     pesra_ctrl dut (
         .clk, .rst_n, .start, .range(range_pin), .trim, .comp,
         .code, .valid, .error, .busy,
-        .sh_top, .sh_in, .sh_sel, .sh_ramp, .int_rst, .ramp_en, .comp_en,
-        .range_q, .trim_q
+        .sh_top_b, .sel_vin, .sel_vin_b, .sel_vrefs, .sel_vrefs_b, .sh_ramp, .sh_ramp_b,
+        .int_rst, .int_rst_b, .ramp_en, .comp_en,
+        .range_q, .range_qb, .trim_q, .trim_qb
     );
 
     always #500 clk = ~clk;
@@ -46,7 +48,8 @@ module pesra_ctrl_tb;
     always @(posedge clk) begin
         #100;
         if (int_rst) steps = 0;
-        if (sh_top && sh_in) held = sh_sel ? signal_trip : reference_trip;
+        if (!sh_top_b && sel_vin) held = signal_trip;
+        if (!sh_top_b && sel_vrefs) held = reference_trip;
         if (comp_en) latch = held >= 0 && steps >= held;
     end
 
@@ -81,21 +84,53 @@ module pesra_ctrl_tb;
         end
     endtask
 
-    // expected outputs
+    // Switch rules, checked 2 ns after every rising edge: the bottom plate is on exactly one
+    // source, an input select turns on only with the top plates on vcm, and while the top
+    // plates float the bottom plate only moves from the held input to ramp.
+    logic [2:0] bottom_before;
+    logic floating_before;
+    int monitored_clocks = 0;
+
+    always @(posedge clk) begin : switch_monitor
+        logic [2:0] bottom;
+        logic input_turned_on, plate_moved, connect;
+
+        #2;
+        bottom = {sel_vin, sel_vrefs, sh_ramp};
+        check_complements($sformatf("%0d ns", $time));
+        if (bottom !== 3'b100 && bottom !== 3'b010 && bottom !== 3'b001)
+            fail($sformatf("%0d ns: bottom plate selects %b", $time, bottom));
+        if (monitored_clocks > 0) begin
+            input_turned_on = (sel_vin === 1'b1 && bottom_before[2] !== 1'b1)
+                              || (sel_vrefs === 1'b1 && bottom_before[1] !== 1'b1);
+            if (input_turned_on && sh_top_b !== 1'b0)
+                fail($sformatf("%0d ns: input select %b turned on with the top plates floating", $time, bottom));
+            plate_moved = bottom !== bottom_before;
+            connect = floating_before === 1'b1 && bottom_before !== 3'b001 && bottom === 3'b001;
+            if (sh_top_b !== 1'b0 && plate_moved && !connect)
+                fail($sformatf("%0d ns: bottom plate moved from %b to %b with the top plates floating",
+                               $time, bottom_before, bottom));
+        end
+        bottom_before = bottom;
+        floating_before = sh_top_b;
+        monitored_clocks++;
+    end
+
+    // expected outputs, in the order busy, sh_top_b, sel_vin, sel_vrefs, sh_ramp, int_rst,
+    // ramp_en, comp_en
     function automatic logic [7:0] controls_of(phase_t phase, logic signal_half);
-        // busy, sh_top, sh_in, sh_sel, sh_ramp, int_rst, ramp_en, comp_en
         case (phase)
-            SAMPLE:  return {4'b1110, 4'b0100} | {3'b000, signal_half, 4'b0000};
-            HOLD:    return {4'b1010, 4'b0100} | {3'b000, signal_half, 4'b0000};
-            CONNECT: return {4'b1000, 4'b1100} | {3'b000, signal_half, 4'b0000};
-            RELEASE: return {4'b1000, 4'b1001} | {3'b000, signal_half, 4'b0000};
-            RAMP:    return {4'b1000, 4'b1011} | {3'b000, signal_half, 4'b0000};
-            default: return 8'b0000_0100;
+            SAMPLE:  return {2'b10, signal_half, !signal_half, 4'b0100};
+            HOLD:    return {2'b11, signal_half, !signal_half, 4'b0100};
+            CONNECT: return 8'b1100_1100;
+            RELEASE: return 8'b1100_1001;
+            RAMP:    return 8'b1100_1011;
+            default: return 8'b0001_0100;
         endcase
     endfunction
 
     function automatic logic [7:0] controls_seen();
-        return {busy, sh_top, sh_in, sh_sel, sh_ramp, int_rst, ramp_en, comp_en};
+        return {busy, sh_top_b, sel_vin, sel_vrefs, sh_ramp, int_rst, ramp_en, comp_en};
     endfunction
 
     // Phase of clock k of a conversion (k = 1 follows the start edge), given the clocks
@@ -119,18 +154,28 @@ module pesra_ctrl_tb;
 
     // Icarus misreads $isunknown of a concatenation, so the outputs are gathered first.
     task automatic check_known();
-        logic [22:0] outputs;
+        logic [31:0] outputs;
 
-        outputs = {code, valid, error, busy, sh_top, sh_in, sh_sel, sh_ramp,
-                   int_rst, ramp_en, comp_en, range_q, trim_q};
+        outputs = {code, valid, error, busy, sh_top_b, sel_vin, sel_vin_b, sel_vrefs, sel_vrefs_b,
+                   sh_ramp, sh_ramp_b, int_rst, int_rst_b, ramp_en, comp_en,
+                   range_q, range_qb, trim_q, trim_qb};
         if ($isunknown(outputs))
             fail($sformatf("unknown output at %0d ns: %b", $time, outputs));
+    endtask
+
+    task automatic check_complements(input string when);
+        if (sel_vin_b !== !sel_vin || sel_vrefs_b !== !sel_vrefs || sh_ramp_b !== !sh_ramp
+            || int_rst_b !== !int_rst || range_qb !== !range_q || trim_qb !== ~trim_q)
+            fail($sformatf("%s: complements differ, sel_vin %b%b sel_vrefs %b%b sh_ramp %b%b int_rst %b%b range_q %b%b trim_q %b %b",
+                           when, sel_vin, sel_vin_b, sel_vrefs, sel_vrefs_b, sh_ramp, sh_ramp_b,
+                           int_rst, int_rst_b, range_q, range_qb, trim_q, trim_qb));
     endtask
 
     task automatic check_idle(input string when, input logic [7:0] code_expected,
                               input logic valid_expected, input logic error_expected,
                               input logic range_expected, input logic [3:0] trim_expected);
         check_known();
+        check_complements(when);
         if (controls_seen() !== controls_of(IDLE, 1'b0))
             fail($sformatf("%s: controls %b, expected %b", when, controls_seen(), controls_of(IDLE, 1'b0)));
         if (valid !== valid_expected || error !== error_expected)
@@ -329,6 +374,10 @@ module pesra_ctrl_tb;
         reset_mid_conversion();
         start_held_high();
 
+        if (monitored_clocks == 0) begin
+            $display("FAIL switch_monitor");
+            failed++;
+        end
         $display("logic: %0d passed, %0d failed", passed, failed);
         $finish(0);
     end
