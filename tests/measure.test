@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
+source [file join $root scripts trim.tcl]
 
 proc case {name} {
     global root
@@ -34,6 +35,11 @@ test ideal-fraction {the fractional code resolves the quarter step} -body {
         [near [dict get $conversion signal crossing] 30.75 0.005]
 } -result {1 1 1}
 
+test ideal-counts {the reference trips after 11 strobes and the signal after 31} -body {
+    set conversion [lindex [measure::conversions [case ideal.txt]] 0]
+    list [dict get $conversion reference count] [dict get $conversion signal count]
+} -result {11 31}
+
 test ideal-input {the input in LSB comes from vin and vrefs} -body {
     near [measure::ideal [lindex [measure::conversions [case ideal.txt]] 0]] 20.25 1e-6
 } -result 1
@@ -59,6 +65,23 @@ test ideal-passes {the ideal case is no failed conversion} -body {
 test missing-conversion {a conversion that never started is a failure} -body {
     lindex [figures::convert [case ideal.txt] 2] end
 } -result {failures = 1}
+
+# Offset
+
+test offset-signs {pedestals of +0.6 and -0.35 LSB read as offsets of -0.6 and +0.35 LSB} -body {
+    set values {}
+    foreach line [figures::offset [case offset.txt]] {
+        regexp {offset_lsb = (\S+)} $line -> value
+        lappend values $value
+    }
+    list [llength $values] [near [lindex $values 0] -0.6 0.002] [near [lindex $values 1] 0.35 0.002]
+} -result {2 1 1}
+
+test offset-counts {each conversion's counts and fractional code} -body {
+    lassign [measure::conversions [case offset.txt]] first second
+    list [dict get $first reference count] [dict get $first signal count] [near [dict get $first fraction] 7.4 0.002] \
+        [dict get $second reference count] [dict get $second signal count] [near [dict get $second fraction] 8.35 0.002]
+} -result {26 34 1 52 60 1}
 
 # Bowed staircase
 
@@ -106,6 +129,21 @@ test ranges-steps {each range's step and the ratio, in either order} -body {
     set result
 } -result {1 1 1 1 1 1}
 
+test ranges-counts {each range's reference and signal counts} -body {
+    lassign [measure::conversions [case ranges_coarse_first.txt]] coarse fine
+    list [dict get $coarse reference count] [dict get $coarse signal count] \
+        [dict get $fine reference count] [dict get $fine signal count]
+} -result {16 36 31 71}
+
+test ranges-worst-inl {the ramp figure keeps the worst staircase INL in either order} -body {
+    set result {}
+    foreach name {bows_fine_first.txt bows_coarse_first.txt} {
+        regexp {staircase_inl_steps = (\S+)} [join [figures::ramp [case $name]] \n] -> value
+        lappend result [near $value -0.505 0.002]
+    }
+    set result
+} -result {1 1}
+
 test ranges-lsb {an LSB is 0.25 V or 0.5 V over 256} -body {
     list [measure::lsb 0] [measure::lsb 1]
 } -result {0.0009765625 0.001953125}
@@ -141,9 +179,24 @@ test failed-band {a code fails outside 3 + 0.015 times the input} -body {
     set result
 } -result {0 0 1 0 1}
 
+test failed-error {a conversion with error high fails, and the same one without it passes} -body {
+    set base [dict create valid 1 error 0 range 0 vrefs 0.25 vin [expr {0.25 + 100 * 0.25 / 256}] code 100]
+    list [measure::failed [dict replace $base error 1]] [measure::failed $base]
+} -result {1 0}
+
 test failed-valid {a conversion with valid low fails} -body {
     measure::failed [dict create valid 0 error 0 range 0 vrefs 0.25 vin 0.3 code 51]
 } -result 1
+
+# Trim code
+
+test trim-sign {a long step asks for more CF, so a positive error raises the code} -body {
+    list [trim::code 0.0] [trim::code 1.0] [trim::code -1.0] [trim::code 0.19] [trim::code 0.2]
+} -result {8 11 5 8 9}
+
+test trim-limits {the code stays within 0 to 15} -body {
+    list [trim::code 5.0] [trim::code -5.0]
+} -result {15 0}
 
 # Broken inputs
 

@@ -22,22 +22,35 @@ proc level {n step bow span} {
     return [expr {$vbase + $n * $step + $bow * $step * $shape}]
 }
 
-# Times of one clock's rows: the high half first, then the low half in which
-# a step lands (settled 100 ns after the falling edge).
-proc clock_rows {start} {
+# One clock's rows as offsets from its rising edge, with clk, the delayed
+# clock that clkc follows, and how far the step of the low half has moved.
+# The strobe comes 30 ns after the rising edge and the decision 10 ns later,
+# as in the circuit, and clkc falls 30 ns into the low half, while the ramp
+# is still stepping.
+proc clock_rows {} {
     global period edge
-    set rows {}
-    foreach offset [list 0 $edge 20e-9 [expr {20e-9 + $edge}] [expr {0.5 * $period - $edge}] \
-            [expr {0.5 * $period}] [expr {0.5 * $period + $edge}] [expr {0.5 * $period + 100e-9}] \
-            [expr {$period - $edge}]] {
-        lappend rows [expr {$start + $offset}]
-    }
-    return $rows
+    set half [expr {0.5 * $period}]
+    return [list \
+        0 0 0 0.0 \
+        $edge 1 0 0.0 \
+        30e-9 1 0 0.0 \
+        [expr {30e-9 + $edge}] 1 1 0.0 \
+        40e-9 1 1 0.0 \
+        [expr {40e-9 + $edge}] 1 1 0.0 \
+        [expr {$half - $edge}] 1 1 0.0 \
+        $half 1 1 0.0 \
+        [expr {$half + $edge}] 0 1 0.5 \
+        [expr {$half + 30e-9}] 0 1 0.75 \
+        [expr {$half + 30e-9 + $edge}] 0 0 0.77 \
+        [expr {$half + 100e-9}] 0 0 1.0 \
+        [expr {$period - $edge}] 0 0 1.0]
 }
 
 # Simulates conversions and returns the table. Each conversion is a dict of
-# vrefs, vin, range, step (volts a step), bow (steps) and offset (volts at
-# the comparator). A cut time ends the table early.
+# vrefs, vin, range, step (volts a step), bow (steps), offset (volts at the
+# comparator) and pedestal (volts added to the signal ramp alone, which the
+# subtraction keeps). range_q takes a conversion's range on its start edge,
+# as the logic registers it. A cut time ends the table early.
 proc convert {conversions {cut {}}} {
     global period vdd vcm attenuation
 
@@ -46,22 +59,27 @@ proc convert {conversions {cut {}}} {
     set code 0
     set valid 0
     set error 0
+    set registered 0
     foreach conversion $conversions {
+        set pedestal 0.0
         dict with conversion {}
         set common [dict create range $range vin $vin vrefs $vrefs step $step bow $bow]
         foreach index {0 1} {
-            lappend clocks [dict merge $common [dict create code $code valid $valid error $error]]
+            lappend clocks [dict merge $common [dict create code $code valid $valid error $error range_q $registered]]
         }
+        set registered $range
         set error 0
         foreach phase {reference signal} {
             set held [expr {$phase eq "reference" ? $vrefs : $vin}]
+            set shift [expr {$phase eq "reference" ? 0.0 : $pedestal}]
+            dict set common shift $shift
             foreach name {sample sample sample hold connect} {
                 lappend clocks [dict merge $common [dict create busy 1 held $held]]
             }
             set stop [expr {$phase eq "reference" ? ($range ? 72 : 144) : $reference + 255}]
             set steps 0
             while 1 {
-                set residue [expr {-$attenuation * ($held - [level $steps $step $bow 200])}]
+                set residue [expr {-$attenuation * ($held - $shift - [level $steps $step $bow 200])}]
                 set decision [expr {$residue > $offset}]
                 set enable [expr {!$decision && $steps < $stop}]
                 lappend clocks [dict merge $common [dict create busy 1 int_rst 0 held $held steps $steps \
@@ -94,20 +112,21 @@ proc convert {conversions {cut {}}} {
     set start 0.0
     set held [dict get [lindex $clocks 0] vrefs]
     foreach clock $clocks {
-        set state [dict merge [dict create busy 0 comp_en 0 ramp_en 0 int_rst 1 steps 0 code 0 valid 0 error 0] $clock]
+        set state [dict merge [dict create busy 0 comp_en 0 ramp_en 0 int_rst 1 steps 0 code 0 valid 0 error 0 \
+            shift 0.0 range_q [dict get $clock range]] $clock]
         dict with state {}
-        set ramp [level $steps $step $bow 200]
-        set after [level [expr {$steps + $ramp_en}] $step $bow 200]
-        foreach t [clock_rows $start] index {0 1 2 3 4 5 6 7 8} {
-            set clk [expr {$index >= 1 && $index <= 4 ? $vdd : 0.0}]
-            if {$index == 3} {
+        set ramp [expr {[level $steps $step $bow 200] + ($int_rst ? 0.0 : $shift)}]
+        set after [expr {[level [expr {$steps + $ramp_en}] $step $bow 200] + ($int_rst ? 0.0 : $shift)}]
+        foreach {offset clk delayed moved} [clock_rows] {
+            set t [expr {$start + $offset}]
+            if {$offset == 40e-9 + $::edge} {
                 set comp [expr {$comp_en && [dict exists $state decision] ? $decision : ($comp_en ? $comp : 0)}]
             }
-            set now [expr {$index >= 7 ? $after : ($index == 6 ? 0.5 * ($ramp + $after) : $ramp)}]
-            set row [list [format %.9e $t] $clk [expr {$comp_en ? $clk : 0.0}] [expr {$comp_en * $vdd}] \
+            set now [expr {$ramp + $moved * ($after - $ramp)}]
+            set row [list [format %.9e $t] [expr {$clk * $vdd}] [expr {$comp_en * $delayed * $vdd}] [expr {$comp_en * $vdd}] \
                 [expr {$comp * $vdd}] [format %.9f [expr {$vcm - $attenuation * ($held - $now)}]] $vcm \
                 [expr {$busy * $vdd}] [expr {$valid * $vdd}] [expr {$error * $vdd}] [expr {$range * $vdd}] \
-                [expr {$range * $vdd}] [expr {$int_rst * $vdd}] [expr {$ramp_en * $vdd}] [format %.9f $now] $vin $vrefs]
+                [expr {$range_q * $vdd}] [expr {$int_rst * $vdd}] [expr {$ramp_en * $vdd}] [format %.9f $now] $vin $vrefs]
             for {set bit 0} {$bit < 8} {incr bit} {
                 lappend row [expr {(($code >> $bit) & 1) * $vdd}]
             }
@@ -159,3 +178,21 @@ write_case gain.txt "1/8 then 7/8 of the 0.5 V range, vrefs 0.25 V, step 1 % lon
 # Truncated: the ideal case cut off during its signal ramp
 write_case truncated.txt "the ideal case cut off at 30 us, during its signal ramp" \
     [convert [list [dict create vrefs [expr {0.2 + 10.5 * $lsb}] vin [expr {0.2 + 30.75 * $lsb}] range 0 step $lsb bow 0 offset 0.0]] 30e-6]
+
+# Offset: the 0.5 V range at vrefs 0.25 V and then 0.30 V, vin 8 LSB above,
+# with a signal pedestal of +0.6 LSB in the first conversion and -0.35 LSB in
+# the second, so the offsets read -0.6 and +0.35 LSB
+set coarse_lsb [expr {2 * $lsb}]
+write_case offset.txt "0.5 V range, vin 8 LSB above vrefs 0.25 V and 0.30 V, signal pedestals +0.6 and -0.35 LSB: offsets -0.600 and +0.350 LSB" \
+    [convert [list [dict create vrefs 0.25 vin [expr {0.25 + 8 * $coarse_lsb}] range 1 step $coarse_lsb bow 0 offset 0.0 pedestal [expr {0.6 * $coarse_lsb}]] \
+                   [dict create vrefs 0.30 vin [expr {0.30 + 8 * $coarse_lsb}] range 1 step $coarse_lsb bow 0 offset 0.0 pedestal [expr {-0.35 * $coarse_lsb}]]]]
+
+# Bows of unequal size and sign in the two ranges, in both orders: +0.3 step
+# in the 0.25 V range and -0.5 step in the 0.5 V range, each signal ramp 200
+# steps long, so the worst staircase INL is -0.5 in either order
+set fine_bow [dict create vrefs [expr {0.2 + 20.5 * $lsb}] vin [expr {0.2 + 200.0 * $lsb}] range 0 step $lsb bow 0.3 offset 0.0]
+set coarse_bow [dict create vrefs [expr {0.2 + 20.5 * $coarse_lsb}] vin [expr {0.2 + 200.0 * $coarse_lsb}] range 1 step $coarse_lsb bow -0.5 offset 0.0]
+write_case bows_fine_first.txt "0.25 V range bowed +0.3 step, then 0.5 V range bowed -0.5 step" \
+    [convert [list $fine_bow $coarse_bow]]
+write_case bows_coarse_first.txt "0.5 V range bowed -0.5 step, then 0.25 V range bowed +0.3 step" \
+    [convert [list $coarse_bow $fine_bow]]
