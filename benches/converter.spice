@@ -22,8 +22,10 @@
 vavdd avdd 0 {vdd}
 vvref vref_source 0 0.5
 rvref vref_source vref 1k
+cvref vref 0 10p
 vvbase vbase_source 0 0.2
 rvbase vbase_source vbase 1k
+cvbase vbase 0 10p
 ibias ibias 0 0.5u
 rbias ibias 0 100meg
 
@@ -45,11 +47,13 @@ vtrim2 trim2 0 {trim_b2 * vdd}
 vtrim3 trim3 0 {trim_b3 * vdd}
 
 xlogic clk rst_n start range trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 code4 code5 code6 code7
-+ valid error busy sh_top sh_in sh_sel sh_ramp int_rst ramp_en comp_en range_q trim_q0 trim_q1 trim_q2 trim_q3
++ valid error busy sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b sh_ramp sh_ramp_b int_rst int_rst_b
++ ramp_en comp_en range_q range_qb trim_q0 trim_q1 trim_q2 trim_q3 trim_qb0 trim_qb1 trim_qb2 trim_qb3
 + pesra_logic
 
-xdut vin_pin vrefs_pin vref vbase ibias clk sh_top sh_in sh_sel sh_ramp int_rst ramp_en comp_en range_q
-+ trim_q0 trim_q1 trim_q2 trim_q3 comp avdd 0 pesra
+xdut vin_pin vrefs_pin vref vbase ibias clk sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b
++ sh_ramp sh_ramp_b int_rst int_rst_b ramp_en comp_en range_q range_qb
++ trim_q0 trim_q1 trim_q2 trim_q3 trim_qb0 trim_qb1 trim_qb2 trim_qb3 comp avdd 0 pesra
 
 * the logic's input pin on comp
 ccomp_load comp 0 2f

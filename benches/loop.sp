@@ -7,8 +7,10 @@
 vavdd avdd 0 {vdd}
 vvref vref_source 0 0.5
 rvref vref_source vref 1k
+cvref vref 0 10p
 vvbase vbase_source 0 0.2
 rvbase vbase_source vbase 1k
+cvbase vbase 0 10p
 ibias ibias 0 0.5u
 rbias ibias 0 100meg
 xbias ibias pb_tail pb_out vcm avdd 0 bias
@@ -20,18 +22,24 @@ vphi1e phi1e 0 {(1 - ramp_config) * vdd}
 vphi2 phi2 0 {ramp_config * vdd}
 vphi2e phi2e 0 {ramp_config * vdd}
 vint_rst int_rst 0 {(1 - ramp_config) * vdd}
+vint_rst_b int_rst_b 0 {ramp_config * vdd}
 vrange range 0 {vdd}
+vrange_b range_b 0 0
 vtrim0 trim0 0 {trim_b0 * vdd}
 vtrim1 trim1 0 {trim_b1 * vdd}
 vtrim2 trim2 0 {trim_b2 * vdd}
 vtrim3 trim3 0 {trim_b3 * vdd}
+vtrim0_b trim0_b 0 {(1 - trim_b0) * vdd}
+vtrim1_b trim1_b 0 {(1 - trim_b1) * vdd}
+vtrim2_b trim2_b 0 {(1 - trim_b2) * vdd}
+vtrim3_b trim3_b 0 {(1 - trim_b3) * vdd}
 
 * The OTA inside the integrator is left unbiased (gates of its current sources at avdd) and a
 * second copy of the same cell closes the loop through the probe, because the OTA output and
 * ramp are one net inside the integrator. The idle copy adds its input and output capacitance,
 * about 0.1 pF on sum and 50 fF on ramp, so the margin read here is slightly pessimistic.
-xdut vref vbase ramp sum phi1 phi1_b phi1e phi2 phi2e int_rst range trim0 trim1 trim2 trim3
-+ avdd avdd avdd 0 integrator
+xdut vref vbase ramp sum phi1 phi1_b phi1e phi2 phi2e int_rst int_rst_b range range_b
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b avdd avdd avdd 0 integrator
 xota vbase sum out pb_tail pb_out avdd 0 ota
 
 * probe: series voltage and shunt current injection
@@ -39,20 +47,27 @@ vprobe ramp out dc 0 ac 1
 iprobe 0 ramp dc 0 ac 0
 
 * next stage: the sample-and-hold holding with its bottom plate on ramp, as while ramping and in
-* the connect clock of reset
+* the connect clock of reset, with the comparator's input load on its top plates
 vvin vin_source 0 0.4
 rvin vin_source vin 10k
 vvrefs vrefs_source 0 0.27
 rvrefs vrefs_source vrefs 10k
-vsh_top sh_top 0 0
-vsh_in sh_in 0 0
-vsh_sel sh_sel 0 0
+vsh_top_b sh_top_b 0 {vdd}
+vsel_vin sel_vin 0 0
+vsel_vin_b sel_vin_b 0 {vdd}
+vsel_vrefs sel_vrefs 0 0
+vsel_vrefs_b sel_vrefs_b 0 {vdd}
 vsh_ramp sh_ramp 0 {vdd}
-xsample_hold vin vrefs ramp vbase vcm sh_top sh_in sh_sel sh_ramp inp inn avdd 0 sample_hold
+vsh_ramp_b sh_ramp_b 0 0
+xsample_hold vin vrefs ramp vbase vcm sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b
++ sh_ramp sh_ramp_b inp inn avdd 0 sample_hold
+cinp inp 0 10f
+cinn inn 0 10f
 
-* comparator input capacitance on the held top plates; its latch made the operating point fail
-cinp inp 0 40f
-cinn inn 0 40f
+* The held top plates have only leakage to set their DC level (about 1 V), and at slow_cold gmin
+* and source stepping cannot find it from zero. The nodeset starts the solver there and fixes no
+* voltage.
+.nodeset v(inp)=1 v(inn)=1
 
 * DC servo on sum for the ramp configuration, disconnected in reset
 bservo servo 0 v={v(vbase) + 0.05 * tanh(100 * (v(ramp) - target))}

@@ -7,8 +7,10 @@
 vavdd avdd 0 {vdd}
 vvref vref_source 0 0.5
 rvref vref_source vref 1k
+cvref vref 0 10p
 vvbase vbase_source 0 0.2 ac 1
 rvbase vbase_source vbase 1k
+cvbase vbase 0 10p
 ibias ibias 0 0.5u
 rbias ibias 0 100meg
 xbias ibias pb_tail pb_out vcm avdd 0 bias
@@ -20,14 +22,20 @@ vphi1e phi1e 0 {vdd}
 vphi2 phi2 0 0
 vphi2e phi2e 0 0
 vint_rst int_rst 0 0
+vint_rst_b int_rst_b 0 {vdd}
 vrange range 0 {vdd}
+vrange_b range_b 0 0
 vtrim0 trim0 0 {trim_b0 * vdd}
 vtrim1 trim1 0 {trim_b1 * vdd}
 vtrim2 trim2 0 {trim_b2 * vdd}
 vtrim3 trim3 0 {trim_b3 * vdd}
+vtrim0_b trim0_b 0 {(1 - trim_b0) * vdd}
+vtrim1_b trim1_b 0 {(1 - trim_b1) * vdd}
+vtrim2_b trim2_b 0 {(1 - trim_b2) * vdd}
+vtrim3_b trim3_b 0 {(1 - trim_b3) * vdd}
 
-xdut vref vbase ramp sum phi1 phi1_b phi1e phi2 phi2e int_rst range trim0 trim1 trim2 trim3
-+ pb_tail pb_out avdd 0 integrator
+xdut vref vbase ramp sum phi1 phi1_b phi1e phi2 phi2e int_rst int_rst_b range range_b
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b pb_tail pb_out avdd 0 integrator
 
 * loads standing in for the sample-and-hold and comparator, since DC figures do not depend on them
 cload ramp 0 0.1p

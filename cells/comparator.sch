@@ -1,349 +1,336 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {ipin.sym} 0 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} 0 40 0 0 {name=p2 lab=inn}
-C {ipin.sym} 0 80 0 0 {name=p3 lab=clkc}
-C {opin.sym} 0 120 0 0 {name=p4 lab=comp}
-C {iopin.sym} 0 160 0 0 {name=p5 lab=avdd}
-C {iopin.sym} 0 200 0 0 {name=p6 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 2 0 {name=l1 sig_type=std_logic lab=pi}
-C {lab_pin.sym} 380 0 0 0 {name=l2 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 420 30 2 0 {name=l3 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 420 0 2 0 {name=l4 sig_type=std_logic lab=avss}
-T {input pair, 4 um2 for offset, weak inversion for noise} 460 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 140 0 0 {name=M2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 110 2 0 {name=l5 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 380 140 0 0 {name=l6 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 420 170 2 0 {name=l7 sig_type=std_logic lab=sq}
-C {lab_pin.sym} 420 140 2 0 {name=l8 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 250 2 0 {name=l9 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 380 280 0 0 {name=l10 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 310 2 0 {name=l11 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 420 280 2 0 {name=l12 sig_type=std_logic lab=avss}
-T {tail, about 4 uA a side} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 420 0 0 {name=M4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 390 2 0 {name=l13 sig_type=std_logic lab=sq}
-C {lab_pin.sym} 380 420 0 0 {name=l14 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 450 2 0 {name=l15 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 420 420 2 0 {name=l16 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 530 2 0 {name=l17 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 380 560 0 0 {name=l18 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 590 2 0 {name=l19 sig_type=std_logic lab=sq}
-C {lab_pin.sym} 420 560 2 0 {name=l20 sig_type=std_logic lab=avss}
-T {joins the tails while evaluating} 460 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 2 0 {name=l21 sig_type=std_logic lab=p}
-C {lab_pin.sym} 380 700 0 0 {name=l22 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 730 2 0 {name=l23 sig_type=std_logic lab=pi}
-C {lab_pin.sym} 420 700 2 0 {name=l24 sig_type=std_logic lab=avss}
-T {isolates the input drain in reset} 460 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 840 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 810 2 0 {name=l25 sig_type=std_logic lab=q}
-C {lab_pin.sym} 380 840 0 0 {name=l26 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 870 2 0 {name=l27 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 420 840 2 0 {name=l28 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 980 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 950 2 0 {name=l29 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 380 980 0 0 {name=l30 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 420 1010 2 0 {name=l31 sig_type=std_logic lab=pi}
-C {lab_pin.sym} 420 980 2 0 {name=l32 sig_type=std_logic lab=avss}
-T {parks the drain a threshold below the gate, min width for gate leakage} 460 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -30 2 0 {name=l33 sig_type=std_logic lab=rq}
-C {lab_pin.sym} 740 0 0 0 {name=l34 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 780 30 2 0 {name=l35 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 780 0 2 0 {name=l36 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 140 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 170 2 0 {name=l37 sig_type=std_logic lab=rp}
-C {lab_pin.sym} 740 140 0 0 {name=l38 sig_type=std_logic lab=en}
-C {lab_pin.sym} 780 110 2 0 {name=l39 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 780 140 2 0 {name=l40 sig_type=std_logic lab=avdd}
-T {parking supply} 820 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 280 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 310 2 0 {name=l41 sig_type=std_logic lab=rq}
-C {lab_pin.sym} 740 280 0 0 {name=l42 sig_type=std_logic lab=en}
-C {lab_pin.sym} 780 250 2 0 {name=l43 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 780 280 2 0 {name=l44 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 420 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 390 2 0 {name=l45 sig_type=std_logic lab=pi}
-C {lab_pin.sym} 740 420 0 0 {name=l46 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 780 450 2 0 {name=l47 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 780 420 2 0 {name=l48 sig_type=std_logic lab=avss}
-T {drain to source in reset} 820 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 560 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 530 2 0 {name=l49 sig_type=std_logic lab=qi}
-C {lab_pin.sym} 740 560 0 0 {name=l50 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 780 590 2 0 {name=l51 sig_type=std_logic lab=sq}
-C {lab_pin.sym} 780 560 2 0 {name=l52 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 700 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 670 2 0 {name=l53 sig_type=std_logic lab=x}
-C {lab_pin.sym} 740 700 0 0 {name=l54 sig_type=std_logic lab=y}
-C {lab_pin.sym} 780 730 2 0 {name=l55 sig_type=std_logic lab=p}
-C {lab_pin.sym} 780 700 2 0 {name=l56 sig_type=std_logic lab=avss}
-T {latch NMOS, long for matching} 820 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 840 0 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 810 2 0 {name=l57 sig_type=std_logic lab=y}
-C {lab_pin.sym} 740 840 0 0 {name=l58 sig_type=std_logic lab=x}
-C {lab_pin.sym} 780 870 2 0 {name=l59 sig_type=std_logic lab=q}
-C {lab_pin.sym} 780 840 2 0 {name=l60 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 980 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 1010 2 0 {name=l61 sig_type=std_logic lab=x}
-C {lab_pin.sym} 740 980 0 0 {name=l62 sig_type=std_logic lab=y}
-C {lab_pin.sym} 780 950 2 0 {name=l63 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 780 980 2 0 {name=l64 sig_type=std_logic lab=avdd}
-T {latch PMOS} 820 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 30 2 0 {name=l65 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1100 0 0 0 {name=l66 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1140 -30 2 0 {name=l67 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1140 0 2 0 {name=l68 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 140 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 170 2 0 {name=l69 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1100 140 0 0 {name=l70 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1140 110 2 0 {name=l71 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1140 140 2 0 {name=l72 sig_type=std_logic lab=avdd}
-T {precharge} 1180 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 280 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 310 2 0 {name=l73 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1100 280 0 0 {name=l74 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1140 250 2 0 {name=l75 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1140 280 2 0 {name=l76 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 420 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 450 2 0 {name=l77 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1100 420 0 0 {name=l78 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1140 390 2 0 {name=l79 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1140 420 2 0 {name=l80 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 560 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 590 2 0 {name=l81 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1100 560 0 0 {name=l82 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1140 530 2 0 {name=l83 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1140 560 2 0 {name=l84 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/cap_cmim.sym} 1120 700 0 0 {name=C1 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 670 2 0 {name=l85 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1120 730 2 0 {name=l86 sig_type=std_logic lab=avss}
-T {integration cap, sets noise against power} 1150 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 840 0 0 {name=C2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 810 2 0 {name=l87 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1120 870 2 0 {name=l88 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 980 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1140 1010 2 0 {name=l89 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1100 980 0 0 {name=l90 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1140 950 2 0 {name=l91 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1140 980 2 0 {name=l92 sig_type=std_logic lab=avdd}
-T {equal loads on x and y} 1180 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 0 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 -30 2 0 {name=l93 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1460 0 0 0 {name=l94 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1500 30 2 0 {name=l95 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1500 0 2 0 {name=l96 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 140 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 170 2 0 {name=l97 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1460 140 0 0 {name=l98 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1500 110 2 0 {name=l99 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1500 140 2 0 {name=l100 sig_type=std_logic lab=avdd}
-T {minimum inverter} 1540 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 280 0 0 {name=M25 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 250 2 0 {name=l101 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1460 280 0 0 {name=l102 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1500 310 2 0 {name=l103 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1500 280 2 0 {name=l104 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 420 0 0 {name=M26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 450 2 0 {name=l105 sig_type=std_logic lab=qo_p1}
-C {lab_pin.sym} 1460 420 0 0 {name=l106 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1500 390 2 0 {name=l107 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1500 420 2 0 {name=l108 sig_type=std_logic lab=avdd}
-T {SR latch holds comp between strobes} 1540 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 560 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 590 2 0 {name=l109 sig_type=std_logic lab=qo}
-C {lab_pin.sym} 1460 560 0 0 {name=l110 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1500 530 2 0 {name=l111 sig_type=std_logic lab=qo_p1}
-C {lab_pin.sym} 1500 560 2 0 {name=l112 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 700 0 0 {name=M28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 670 2 0 {name=l113 sig_type=std_logic lab=qo}
-C {lab_pin.sym} 1460 700 0 0 {name=l114 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1500 730 2 0 {name=l115 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1500 700 2 0 {name=l116 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 840 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 810 2 0 {name=l117 sig_type=std_logic lab=qo}
-C {lab_pin.sym} 1460 840 0 0 {name=l118 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1500 870 2 0 {name=l119 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1500 840 2 0 {name=l120 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 980 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 1010 2 0 {name=l121 sig_type=std_logic lab=qn_p1}
-C {lab_pin.sym} 1460 980 0 0 {name=l122 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1500 950 2 0 {name=l123 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1500 980 2 0 {name=l124 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 0 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 30 2 0 {name=l125 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1820 0 0 0 {name=l126 sig_type=std_logic lab=qo}
-C {lab_pin.sym} 1860 -30 2 0 {name=l127 sig_type=std_logic lab=qn_p1}
-C {lab_pin.sym} 1860 0 2 0 {name=l128 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 140 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 110 2 0 {name=l129 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1820 140 0 0 {name=l130 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1860 170 2 0 {name=l131 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1860 140 2 0 {name=l132 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 280 0 0 {name=M33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 250 2 0 {name=l133 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1820 280 0 0 {name=l134 sig_type=std_logic lab=qo}
-C {lab_pin.sym} 1860 310 2 0 {name=l135 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1860 280 2 0 {name=l136 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 420 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 450 2 0 {name=l137 sig_type=std_logic lab=comp}
-C {lab_pin.sym} 1820 420 0 0 {name=l138 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1860 390 2 0 {name=l139 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1860 420 2 0 {name=l140 sig_type=std_logic lab=avdd}
-T {output driver} 1900 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 560 0 0 {name=M35 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1860 530 2 0 {name=l141 sig_type=std_logic lab=comp}
-C {lab_pin.sym} 1820 560 0 0 {name=l142 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1860 590 2 0 {name=l143 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1860 560 2 0 {name=l144 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 700 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 730 2 0 {name=l145 sig_type=std_logic lab=am}
-C {lab_pin.sym} 1820 700 0 0 {name=l146 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 1860 670 2 0 {name=l147 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1860 700 2 0 {name=l148 sig_type=std_logic lab=avdd}
-T {completion, minimum logic} 1900 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 840 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 870 2 0 {name=l149 sig_type=std_logic lab=am}
-C {lab_pin.sym} 1820 840 0 0 {name=l150 sig_type=std_logic lab=qo}
-C {lab_pin.sym} 1860 810 2 0 {name=l151 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1860 840 2 0 {name=l152 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 980 0 0 {name=M38 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 1010 2 0 {name=l153 sig_type=std_logic lab=agreeb}
-C {lab_pin.sym} 1820 980 0 0 {name=l154 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1860 950 2 0 {name=l155 sig_type=std_logic lab=am}
-C {lab_pin.sym} 1860 980 2 0 {name=l156 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 30 2 0 {name=l157 sig_type=std_logic lab=agreeb}
-C {lab_pin.sym} 2180 0 0 0 {name=l158 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 2220 -30 2 0 {name=l159 sig_type=std_logic lab=am}
-C {lab_pin.sym} 2220 0 2 0 {name=l160 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 140 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 110 2 0 {name=l161 sig_type=std_logic lab=agreeb}
-C {lab_pin.sym} 2180 140 0 0 {name=l162 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 2220 170 2 0 {name=l163 sig_type=std_logic lab=an1}
-C {lab_pin.sym} 2220 140 2 0 {name=l164 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 280 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 250 2 0 {name=l165 sig_type=std_logic lab=an1}
-C {lab_pin.sym} 2180 280 0 0 {name=l166 sig_type=std_logic lab=qo}
-C {lab_pin.sym} 2220 310 2 0 {name=l167 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2220 280 2 0 {name=l168 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 420 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 390 2 0 {name=l169 sig_type=std_logic lab=agreeb}
-C {lab_pin.sym} 2180 420 0 0 {name=l170 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 2220 450 2 0 {name=l171 sig_type=std_logic lab=an2}
-C {lab_pin.sym} 2220 420 2 0 {name=l172 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 560 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 530 2 0 {name=l173 sig_type=std_logic lab=an2}
-C {lab_pin.sym} 2180 560 0 0 {name=l174 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 2220 590 2 0 {name=l175 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2220 560 2 0 {name=l176 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 700 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 730 2 0 {name=l177 sig_type=std_logic lab=lock}
-C {lab_pin.sym} 2180 700 0 0 {name=l178 sig_type=std_logic lab=agreeb}
-C {lab_pin.sym} 2220 670 2 0 {name=l179 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2220 700 2 0 {name=l180 sig_type=std_logic lab=avdd}
-T {lockout latch} 2260 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 840 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 870 2 0 {name=l181 sig_type=std_logic lab=lock}
-C {lab_pin.sym} 2180 840 0 0 {name=l182 sig_type=std_logic lab=lockn}
-C {lab_pin.sym} 2220 810 2 0 {name=l183 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2220 840 2 0 {name=l184 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 980 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 950 2 0 {name=l185 sig_type=std_logic lab=lock}
-C {lab_pin.sym} 2180 980 0 0 {name=l186 sig_type=std_logic lab=agreeb}
-C {lab_pin.sym} 2220 1010 2 0 {name=l187 sig_type=std_logic lab=lock_a1}
-C {lab_pin.sym} 2220 980 2 0 {name=l188 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 0 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 -30 2 0 {name=l189 sig_type=std_logic lab=lock_a1}
-C {lab_pin.sym} 2540 0 0 0 {name=l190 sig_type=std_logic lab=lockn}
-C {lab_pin.sym} 2580 30 2 0 {name=l191 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2580 0 2 0 {name=l192 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 140 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 170 2 0 {name=l193 sig_type=std_logic lab=lockn}
-C {lab_pin.sym} 2540 140 0 0 {name=l194 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} 2580 110 2 0 {name=l195 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2580 140 2 0 {name=l196 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 280 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 310 2 0 {name=l197 sig_type=std_logic lab=lockn}
-C {lab_pin.sym} 2540 280 0 0 {name=l198 sig_type=std_logic lab=lock}
-C {lab_pin.sym} 2580 250 2 0 {name=l199 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2580 280 2 0 {name=l200 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 420 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 390 2 0 {name=l201 sig_type=std_logic lab=lockn}
-C {lab_pin.sym} 2540 420 0 0 {name=l202 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} 2580 450 2 0 {name=l203 sig_type=std_logic lab=lockn_b1}
-C {lab_pin.sym} 2580 420 2 0 {name=l204 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 560 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 530 2 0 {name=l205 sig_type=std_logic lab=lockn_b1}
-C {lab_pin.sym} 2540 560 0 0 {name=l206 sig_type=std_logic lab=lock}
-C {lab_pin.sym} 2580 590 2 0 {name=l207 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2580 560 2 0 {name=l208 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 700 0 0 {name=M52 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 730 2 0 {name=l209 sig_type=std_logic lab=lockm}
-C {lab_pin.sym} 2540 700 0 0 {name=l210 sig_type=std_logic lab=lockn}
-C {lab_pin.sym} 2580 670 2 0 {name=l211 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2580 700 2 0 {name=l212 sig_type=std_logic lab=avdd}
-T {delay, about 1 ns} 2620 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 840 0 0 {name=M53 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 810 2 0 {name=l213 sig_type=std_logic lab=lockm}
-C {lab_pin.sym} 2540 840 0 0 {name=l214 sig_type=std_logic lab=lockn}
-C {lab_pin.sym} 2580 870 2 0 {name=l215 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2580 840 2 0 {name=l216 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 980 0 0 {name=M54 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2580 1010 2 0 {name=l217 sig_type=std_logic lab=lockd}
-C {lab_pin.sym} 2540 980 0 0 {name=l218 sig_type=std_logic lab=lockm}
-C {lab_pin.sym} 2580 950 2 0 {name=l219 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2580 980 2 0 {name=l220 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 0 0 0 {name=M55 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 -30 2 0 {name=l221 sig_type=std_logic lab=lockd}
-C {lab_pin.sym} 2900 0 0 0 {name=l222 sig_type=std_logic lab=lockm}
-C {lab_pin.sym} 2940 30 2 0 {name=l223 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2940 0 2 0 {name=l224 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 140 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 170 2 0 {name=l225 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2900 140 0 0 {name=l226 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} 2940 110 2 0 {name=l227 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2940 140 2 0 {name=l228 sig_type=std_logic lab=avdd}
-T {strobe gate} 2980 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 280 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 310 2 0 {name=l229 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2900 280 0 0 {name=l230 sig_type=std_logic lab=lockd}
-C {lab_pin.sym} 2940 250 2 0 {name=l231 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2940 280 2 0 {name=l232 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 420 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 390 2 0 {name=l233 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2900 420 0 0 {name=l234 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} 2940 450 2 0 {name=l235 sig_type=std_logic lab=enb_c1}
-C {lab_pin.sym} 2940 420 2 0 {name=l236 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 560 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 530 2 0 {name=l237 sig_type=std_logic lab=enb_c1}
-C {lab_pin.sym} 2900 560 0 0 {name=l238 sig_type=std_logic lab=lockd}
-C {lab_pin.sym} 2940 590 2 0 {name=l239 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2940 560 2 0 {name=l240 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 700 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 730 2 0 {name=l241 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2900 700 0 0 {name=l242 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2940 670 2 0 {name=l243 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2940 700 2 0 {name=l244 sig_type=std_logic lab=avdd}
-T {strobe driver, about 20 fF} 2980 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 840 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 810 2 0 {name=l245 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2900 840 0 0 {name=l246 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2940 870 2 0 {name=l247 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 2940 840 2 0 {name=l248 sig_type=std_logic lab=avss}
-C {capa.sym} 2920 980 0 0 {name=C3 m=1 value=3f}
-C {lab_pin.sym} 2920 950 2 0 {name=l249 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2920 1010 2 0 {name=l250 sig_type=std_logic lab=avss}
-T {wire estimate} 2950 970 0 0 0.2 0.2 {}
-T {NMOS-input StrongARM with self-timed reset and SR latch} 0 -120 0 0 0.2 0.2 {}
-T {Generated by cells/gen/comparator_sch.py; edit the script, not this file} 0 -160 0 0 0.2 0.2 {}
+T {Comparator: NMOS-input StrongARM, precharged while clkc is low, and a NAND SR latch that holds comp} -400 -700 0 0 0.4 0.4 {}
+T {StrongARM} 0 -540 0 0 0.3 0.3 {}
+T {SR latch and output} 1000 -540 0 0 0.3 0.3 {}
+T {wire estimates} 2000 -540 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -570 0 0 {name=p2 lab=inn}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=clkc}
+C {opin.sym} -300 -600 0 0 {name=p4 lab=comp}
+C {iopin.sym} -300 -570 0 0 {name=p5 lab=avdd}
+C {iopin.sym} -300 -540 0 0 {name=p6 lab=avss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=M7
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -420 0 0 {name=l1 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 20 -450 0 1 {name=l2 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 -420 0 1 {name=l3 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 -390 0 1 {name=l4 sig_type=std_logic lab=op}
+T {precharge, minimum size: refills op well inside the low half} 60 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M5
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -280 0 0 {name=l5 sig_type=std_logic lab=on}
+C {lab_pin.sym} 20 -310 0 1 {name=l6 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 -280 0 1 {name=l7 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 -250 0 1 {name=l8 sig_type=std_logic lab=op}
+T {latch PMOS, 1 um2 for matching} 60 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M3
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -140 0 0 {name=l9 sig_type=std_logic lab=on}
+C {lab_pin.sym} 20 -170 0 1 {name=l10 sig_type=std_logic lab=op}
+C {lab_pin.sym} 20 -140 0 1 {name=l11 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 20 -110 0 1 {name=l12 sig_type=std_logic lab=xp}
+T {latch NMOS, 1 um2 for matching; with the PMOS gates} 60 -160 0 0 0.2 0.2 {}
+T {it is most of the charge that op integrates} 60 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+l=0.25u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 -30 0 1 {name=l14 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 20 0 0 1 {name=l15 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 20 30 0 1 {name=l16 sig_type=std_logic lab=tail}
+T {input pair, 1 um2: its small gate charge moves the floating} 60 -20 0 0 0.2 0.2 {}
+T {1 pF plates by about 10 mV at most. Wide and short for gm/ID,} 60 0 0 0 0.2 0.2 {}
+T {so 4u/0.25u is quieter than 2u/0.5u at the same area} 60 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=M9
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 140 0 0 {name=l17 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 20 110 0 1 {name=l18 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 140 0 1 {name=l19 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 170 0 1 {name=l20 sig_type=std_logic lab=xp}
+T {precharge, minimum size: gives xp its DC path in reset} 60 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M8
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -420 0 0 {name=l21 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 520 -450 0 1 {name=l22 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 520 -420 0 1 {name=l23 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 520 -390 0 1 {name=l24 sig_type=std_logic lab=on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 0 {name=M6
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -280 0 0 {name=l25 sig_type=std_logic lab=op}
+C {lab_pin.sym} 520 -310 0 1 {name=l26 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 520 -280 0 1 {name=l27 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 520 -250 0 1 {name=l28 sig_type=std_logic lab=on}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -140 0 0 {name=M4
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -140 0 0 {name=l29 sig_type=std_logic lab=op}
+C {lab_pin.sym} 520 -170 0 1 {name=l30 sig_type=std_logic lab=on}
+C {lab_pin.sym} 520 -140 0 1 {name=l31 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 520 -110 0 1 {name=l32 sig_type=std_logic lab=xn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
+l=0.25u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 0 0 0 {name=l33 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 520 -30 0 1 {name=l34 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 520 0 0 1 {name=l35 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 520 30 0 1 {name=l36 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 140 0 0 {name=M10
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 140 0 0 {name=l37 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 520 110 0 1 {name=l38 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 520 140 0 1 {name=l39 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 520 170 0 1 {name=l40 sig_type=std_logic lab=xn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M11
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 230 300 0 0 {name=l41 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 270 270 0 1 {name=l42 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 270 300 0 1 {name=l43 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 270 330 0 1 {name=l44 sig_type=std_logic lab=avss}
+T {tail switch, narrow and 4 um long so op and on integrate for several ns.} 310 280 0 0 0.2 0.2 {}
+T {Longer pushes tail above avdd at the strobe: the channel charge of 8 um} 310 300 0 0 0.2 0.2 {}
+T {lifted the floating tail to 1.27 V, of 20 um to 3.2 V} 310 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -420 0 0 {name=M12
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -420 0 0 {name=l45 sig_type=std_logic lab=op}
+C {lab_pin.sym} 1020 -450 0 1 {name=l46 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1020 -420 0 1 {name=l47 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1020 -390 0 1 {name=l48 sig_type=std_logic lab=q}
+T {NAND latch, minimum size; op low sets q} 1060 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -280 0 0 {name=M13
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -280 0 0 {name=l49 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1020 -310 0 1 {name=l50 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1020 -280 0 1 {name=l51 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1020 -250 0 1 {name=l52 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -140 0 0 {name=M14
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -140 0 0 {name=l53 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1020 -170 0 1 {name=l54 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 -140 0 1 {name=l55 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1020 -110 0 1 {name=l56 sig_type=std_logic lab=na}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M15
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 0 0 0 {name=l57 sig_type=std_logic lab=op}
+C {lab_pin.sym} 1020 -30 0 1 {name=l58 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1020 0 0 1 {name=l59 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1020 30 0 1 {name=l60 sig_type=std_logic lab=avss}
+T {op and on drive the bottom of each stack, where the gate sees} 1060 -20 0 0 0.2 0.2 {}
+T {the same channel whatever the latch holds; on the top device} 1060 0 0 0 0.2 0.2 {}
+T {the load followed the last decision, a 0.9 mV hysteresis} 1060 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -420 0 0 {name=M16
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -420 0 0 {name=l61 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1520 -450 0 1 {name=l62 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 -420 0 1 {name=l63 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 -390 0 1 {name=l64 sig_type=std_logic lab=qb}
+T {on low sets qb} 1560 -440 0 0 0.2 0.2 {}
+T {four times the width of M13, so a DC operating point lands in a held state.} 1560 -300 0 0 0.2 0.2 {}
+T {With equal sizes it often found the metastable point (q = qb = 0.6 V,} 1560 -280 0 0 0.2 0.2 {}
+T {10 to 38 uA through the latch, comp at mid-supply)} 1560 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -280 0 0 {name=M17
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -280 0 0 {name=l65 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1520 -310 0 1 {name=l66 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 -280 0 1 {name=l67 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 -250 0 1 {name=l68 sig_type=std_logic lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -140 0 0 {name=M18
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -140 0 0 {name=l69 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1520 -170 0 1 {name=l70 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1520 -140 0 1 {name=l71 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1520 -110 0 1 {name=l72 sig_type=std_logic lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M19
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 0 0 0 {name=l73 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1520 -30 0 1 {name=l74 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1520 0 0 1 {name=l75 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1520 30 0 1 {name=l76 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 140 0 0 {name=M20
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 140 0 0 {name=l77 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1520 110 0 1 {name=l78 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 140 0 1 {name=l79 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 170 0 1 {name=l80 sig_type=std_logic lab=comp}
+T {output inverter, comp high when inp was above inn} 1560 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 280 0 0 {name=M21
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 280 0 0 {name=l81 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1520 250 0 1 {name=l82 sig_type=std_logic lab=comp}
+C {lab_pin.sym} 1520 280 0 1 {name=l83 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1520 310 0 1 {name=l84 sig_type=std_logic lab=avss}
+C {capa.sym} 2000 -420 0 0 {name=C1
+m=1
+value=1f
+}
+C {lab_pin.sym} 2000 -450 0 1 {name=l85 sig_type=std_logic lab=op}
+C {lab_pin.sym} 2000 -390 0 1 {name=l86 sig_type=std_logic lab=avss}
+C {capa.sym} 2150 -420 0 0 {name=C2
+m=1
+value=1f
+}
+C {lab_pin.sym} 2150 -450 0 1 {name=l87 sig_type=std_logic lab=on}
+C {lab_pin.sym} 2150 -390 0 1 {name=l88 sig_type=std_logic lab=avss}
+C {capa.sym} 2000 -280 0 0 {name=C3
+m=1
+value=0.5f
+}
+C {lab_pin.sym} 2000 -310 0 1 {name=l89 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 2000 -250 0 1 {name=l90 sig_type=std_logic lab=avss}
+C {capa.sym} 2150 -280 0 0 {name=C4
+m=1
+value=0.5f
+}
+C {lab_pin.sym} 2150 -310 0 1 {name=l91 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 2150 -250 0 1 {name=l92 sig_type=std_logic lab=avss}
+C {capa.sym} 2000 -140 0 0 {name=C5
+m=1
+value=0.5f
+}
+C {lab_pin.sym} 2000 -170 0 1 {name=l93 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2000 -110 0 1 {name=l94 sig_type=std_logic lab=avss}
+C {capa.sym} 2150 -140 0 0 {name=C6
+m=1
+value=2f
+}
+C {lab_pin.sym} 2150 -170 0 1 {name=l95 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 2150 -110 0 1 {name=l96 sig_type=std_logic lab=avss}
+C {capa.sym} 2000 0 0 0 {name=C7
+m=1
+value=0.5f
+}
+C {lab_pin.sym} 2000 -30 0 1 {name=l97 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2000 30 0 1 {name=l98 sig_type=std_logic lab=avss}
+C {capa.sym} 2150 0 0 0 {name=C8
+m=1
+value=0.5f
+}
+C {lab_pin.sym} 2150 -30 0 1 {name=l99 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2150 30 0 1 {name=l100 sig_type=std_logic lab=avss}

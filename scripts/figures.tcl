@@ -34,6 +34,15 @@ proc figures::convert {waves {expected 2}} {
     return $lines
 }
 
+# 1 when ngspice found the operating point by Newton, gmin or source stepping,
+# 0 when it fell back to a transient operating point, which hides a floating node
+proc figures::operating_point {log} {
+    if {![regexp {Initial Transient Solution|Operating point} $log]} {
+        error "the log shows no operating point"
+    }
+    return [expr {![regexp {Transient op started} $log]}]
+}
+
 # Gain error from a conversion at 1/8 of scale and one at 7/8, in that order
 proc figures::transfer {waves} {
     set conversions [measure::conversions $waves]
@@ -94,6 +103,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         set required {time}
         puts [join [figures::$figure [measure::read_waves $path $required]] \n]
+        set log [file join [file dirname $path] run.log]
+        if {$figure eq "convert" && [file exists $log]} {
+            set stream [open $log r]
+            puts "op_default_stepping = [figures::operating_point [read $stream]]"
+            close $stream
+        }
     } message]} {
         puts stderr "Error: $message"
         exit 1

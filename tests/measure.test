@@ -188,6 +188,14 @@ test failed-valid {a conversion with valid low fails} -body {
     measure::failed [dict create valid 0 error 0 range 0 vrefs 0.25 vin 0.3 code 51]
 } -result 1
 
+# Operating point
+
+test operating-point {default stepping reads 1, the transient fallback 0, no operating point is an error} -body {
+    list [figures::operating_point "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n"] \
+        [figures::operating_point "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nInitial Transient Solution\n"] \
+        [catch {figures::operating_point "Circuit: pesra\n"}]
+} -result {1 0 1}
+
 # Trim code
 
 test trim-sign {a long step asks for more CF, so a positive error raises the code} -body {
