@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias clockgen integrator sample_hold comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test convert sweeps clean
+.PHONY: all netlists test convert clean
 
 all: netlists rtl
 
@@ -40,9 +40,5 @@ clean:
 
 # A default conversion: code 127 then 128 in the 0.25 V range at the typical corner
 convert: all
-	signoff sim sweeps/pesra_sweeps.toml convert --corner tt --at fullscale=0.25 --at code=128 --out build/signoff/convert
+	signoff sim signoff/pesra.toml convert --corner tt --at fullscale=0.25 --at code=128 --out build/signoff/convert
 	@grep -h '^code = ' build/signoff/convert/spec/convert/*/post.log
-
-# Whole-converter sweeps too long for CI: transfer and offset at every corner, the trim search
-sweeps: all
-	signoff sim sweeps/pesra_sweeps.toml convert transfer offset trim --out build/signoff/sweeps

@@ -7,6 +7,7 @@
 .param vin2={0.25+code*fullscale/256}
 
 .include converter.spice
+.options reltol=1e-5
 
 .control
 set wr_singlescale

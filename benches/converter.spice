@@ -58,8 +58,8 @@ xdut vin_pin vrefs_pin vref vbase ibias clk sh_top_b sel_vin sel_vin_b sel_vrefs
 * the logic's input pin on comp
 ccomp_load comp 0 2f
 
-* reltol 3e-4 keeps the whole converter inside the CI time; see doc/failures.rst
-.options reltol=3e-4 vntol=1e-6 method=gear
+* each deck sets its own reltol
+.options vntol=1e-6 method=gear
 
 * saved vectors: what the figures are read from
 .save v(clk) v(comp_en) v(comp) v(busy) v(valid) v(error) v(range_q) v(int_rst) v(ramp_en) v(vin) v(vrefs) v(avdd)

@@ -6,6 +6,7 @@
 .param vin2={0.30 + 8 * fullscale / 256}
 
 .include converter.spice
+.options reltol=1e-5
 
 .control
 set wr_singlescale

@@ -400,7 +400,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1620 -90 0 1 {name=l115 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1580 -60 0 0 {name=l116 sig_type=std_logic lab=strobe_b}
-C {lab_pin.sym} 1620 -30 0 1 {name=l117 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 1620 -30 0 1 {name=l117 sig_type=std_logic lab=early}
 C {lab_pin.sym} 1620 -60 0 1 {name=l118 sig_type=std_logic lab=avdd}
 T {1 um limits the crowbar current} 1660 -110 0 0 0.2 0.2 {}
 T {of the slow strobe_b edge} 1660 -90 0 0 0.2 0.2 {}
@@ -412,7 +412,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 30 0 1 {name=l119 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 1620 30 0 1 {name=l119 sig_type=std_logic lab=early}
 C {lab_pin.sym} 1580 60 0 0 {name=l120 sig_type=std_logic lab=strobe_b}
 C {lab_pin.sym} 1620 90 0 1 {name=l121 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 60 0 1 {name=l122 sig_type=std_logic lab=avss}
@@ -458,3 +458,170 @@ footprint=1206
 device="wire estimate"}
 C {lab_pin.sym} 2500 -90 0 1 {name=l133 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 2500 -30 0 1 {name=l134 sig_type=std_logic lab=avss}
+T {strobe pulse} 1160 340 0 0 0.3 0.3 {}
+T {The strobe lasts 50 to 70 ns, so the input pair sits in its} 1160 370 0 0 0.2 0.2 {}
+T {evaluation bias for a tenth of the clock. Held plates droop far less that way.} 1160 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MP16
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 510 0 1 {name=l300 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 1180 480 0 0 {name=l301 sig_type=std_logic lab=early}
+C {lab_pin.sym} 1220 450 0 1 {name=l302 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1220 480 0 1 {name=l303 sig_type=std_logic lab=avdd}
+T {minimum, fast reset of late_b} 1260 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN16
+l=25u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 570 0 1 {name=l304 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 1180 600 0 0 {name=l305 sig_type=std_logic lab=early}
+C {lab_pin.sym} 1220 630 0 1 {name=l306 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1220 600 0 1 {name=l307 sig_type=std_logic lab=avss}
+T {25 um channel and CL set the pulse width} 1260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CL
+model=cap_cmim
+w=6e-6
+l=6e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 570 0 1 {name=l308 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 1400 630 0 1 {name=l309 sig_type=std_logic lab=avss}
+T {55 fF} 1430 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=MP17
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 510 0 1 {name=l310 sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 1580 480 0 0 {name=l311 sig_type=std_logic lab=early}
+C {lab_pin.sym} 1620 450 0 1 {name=l312 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1620 480 0 1 {name=l313 sig_type=std_logic lab=avdd}
+T {NAND of early and late_b} 1660 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 480 0 0 {name=MP18
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 510 0 1 {name=l314 sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 1780 480 0 0 {name=l315 sig_type=std_logic lab=late_s}
+C {lab_pin.sym} 1820 450 0 1 {name=l316 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1820 480 0 1 {name=l317 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MN17
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 570 0 1 {name=l318 sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 1580 600 0 0 {name=l319 sig_type=std_logic lab=early}
+C {lab_pin.sym} 1620 630 0 1 {name=l320 sig_type=std_logic lab=pulse_m}
+C {lab_pin.sym} 1620 600 0 1 {name=l321 sig_type=std_logic lab=avss}
+T {two in series, twice the width} 1660 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=MN18
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 690 0 1 {name=l322 sig_type=std_logic lab=pulse_m}
+C {lab_pin.sym} 1580 720 0 0 {name=l323 sig_type=std_logic lab=late_s}
+C {lab_pin.sym} 1620 750 0 1 {name=l324 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1620 720 0 1 {name=l325 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=MP19
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 510 0 1 {name=l326 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 1980 480 0 0 {name=l327 sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 2020 450 0 1 {name=l328 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 2020 480 0 1 {name=l329 sig_type=std_logic lab=avdd}
+T {1 um PMOS and 4 um NMOS: clkc rises in about 2 ns and falls in about 3 ns.} 2060 420 0 0 0.2 0.2 {}
+T {A sudden reset late in the quiet high half stalled the simulator} 2060 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MN19
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 570 0 1 {name=l330 sig_type=std_logic lab=clkc}
+C {lab_pin.sym} 1980 600 0 0 {name=l331 sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 2020 630 0 1 {name=l332 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 2020 600 0 1 {name=l333 sig_type=std_logic lab=avss}
+T {late_b sharpened, because a slow end of the strobe} 1160 800 0 0 0.2 0.2 {}
+T {left the comparator's latch half reset and stalled the simulator} 1160 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MP20
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 930 0 1 {name=l400 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1180 900 0 0 {name=l401 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 1220 870 0 1 {name=l402 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1220 900 0 1 {name=l403 sig_type=std_logic lab=avdd}
+T {1 um limits the crowbar current of the slow late_b edge} 1260 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1020 0 0 {name=MN20
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 990 0 1 {name=l404 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1180 1020 0 0 {name=l405 sig_type=std_logic lab=late_b}
+C {lab_pin.sym} 1220 1050 0 1 {name=l406 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1220 1020 0 1 {name=l407 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MP21
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 930 0 1 {name=l408 sig_type=std_logic lab=late_s}
+C {lab_pin.sym} 1580 900 0 0 {name=l409 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1620 870 0 1 {name=l410 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1620 900 0 1 {name=l411 sig_type=std_logic lab=avdd}
+T {minimum} 1660 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1020 0 0 {name=MN21
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 990 0 1 {name=l412 sig_type=std_logic lab=late_s}
+C {lab_pin.sym} 1580 1020 0 0 {name=l413 sig_type=std_logic lab=late}
+C {lab_pin.sym} 1620 1050 0 1 {name=l414 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1620 1020 0 1 {name=l415 sig_type=std_logic lab=avss}

@@ -334,3 +334,15 @@ value=0.5f
 }
 C {lab_pin.sym} 2150 -30 0 1 {name=l99 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2150 30 0 1 {name=l100 sig_type=std_logic lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 270 400 0 0 {name=CT
+model=cap_cmim
+w=2e-6
+l=2e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 270 370 0 1 {name=l200 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 270 430 0 1 {name=l201 sig_type=std_logic lab=avss}
+T {about 6 fF on tail, which floats in reset. With only its femtofarad} 310 380 0 0 0.2 0.2 {}
+T {junctions the converter stalled as the strobe ended; the tail now falls} 310 400 0 0 0.2 0.2 {}
+T {under 1 ns later} 310 420 0 0 0.2 0.2 {}

@@ -69,18 +69,20 @@ C {lab_pin.sym} 1020 450 2 0 {name=l25 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 980 420 0 0 {name=l26 sig_type=std_logic lab=sel_vrefs_b}
 C {lab_pin.sym} 1020 390 2 0 {name=l27 sig_type=std_logic lab=vrefs}
 C {lab_pin.sym} 1020 420 2 0 {name=l28 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=M7 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 530 2 0 {name=l29 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 980 560 0 0 {name=l30 sig_type=std_logic lab=sh_ramp}
 C {lab_pin.sym} 1020 590 2 0 {name=l31 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1020 560 2 0 {name=l32 sig_type=std_logic lab=avss}
-T {minimum: CH in series with the top parasitics is all it drives} 1060 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 700 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long and wide: the comparator's kick on inp must reach the ramp,} 1060 540 0 0 0.2 0.2 {}
+T {not float with bp, at every ramp level; L = 1 um for its lower threshold} 1060 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 700 0 0 {name=M8 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 730 2 0 {name=l33 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 980 700 0 0 {name=l34 sig_type=std_logic lab=sh_ramp_b}
 C {lab_pin.sym} 1020 670 2 0 {name=l35 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1020 700 2 0 {name=l36 sig_type=std_logic lab=avdd}
-T {carries the ramp above 0.6 V, where the NMOS is off} 1060 690 0 0 0.2 0.2 {}
+T {carries the ramp above 0.6 V, where the NMOS is off;} 1060 680 0 0 0.2 0.2 {}
+T {it switches only at connect, so its charge never reaches the held plate} 1060 700 0 0 0.2 0.2 {}
 T {wire and plate estimates} 1500 -60 0 0 0.3 0.3 {}
 C {capa.sym} 1600 0 0 0 {name=C3 m=1 value=10f}
 C {lab_pin.sym} 1600 -30 2 0 {name=l37 sig_type=std_logic lab=inp}

@@ -41,6 +41,50 @@ Hold nodes drooped through the comparator's gates
    integration nodes in reset, a parking follower on each side and a drain-to-source short
    brought it to about 5 pA, which is still a miss (see the droop item in ``signoff/pending``).
 
+Self-timed comparator gave false decisions
+   The first comparator flipped comp to 1 during its self-timed reset, 40 to 50 ns after the
+   strobe, with its input 6 to 12 mV negative, so no conversion ended valid, and the converter
+   stopped with "timestep too small" in the same window. It is now a plain StrongARM reset by
+   clkc low with a NAND SR latch that holds the decision.
+
+Tail node overshoot
+   A 0.15u/20u tail switch pushed its floating source node to 3.2 V at each strobe, from the
+   channel charge of the long gate. At L = 4 um it peaks at 0.75 V at tt.
+
+Hysteresis in the SR latch
+   op and on drove the top NMOS of each NAND stack, whose load depends on the held state, and
+   the trip point moved 0.9 mV with the last decision. They now drive the bottom devices
+   (0.04 mV).
+
+Latch metastable at the operating point
+   With clkc low, the operating point landed on the SR latch's metastable point in 26 of 42
+   corner and input cases, with comp at mid-supply and 10 to 38 uA through the latch. A wider
+   pull-up (M17, 0.6 um) removed it in all 42.
+
+Strobe kick read as a level-dependent offset
+   With a minimum ramp switch on the hold capacitor's bottom plate, the strobe's kick moved inp
+   far more than inn, because inp's bottom plate reaches the ramp only through that switch and
+   inn's sits on vbase. The comparator then tripped 4 to 7 steps after the residue crossed zero
+   at tt, and 13 steps late at slow_cold in the 0.5 V range at a ramp of 0.5 V, where both
+   devices of the gate are near threshold. The kick differed between the reference and the
+   signal ramp, so codes at slow_cold were 7 LSB off. The ramp gate is now 8u/1u and 16u/1u
+   (long channels for a lower threshold). It switches only at connect, when the top plates
+   already float, so its size costs nothing in accuracy, and the trips now lie within one step
+   of the same residue in both ramps at every corner.
+
+Held plates drooped through the comparator's input pair
+   At fast_hot inn fell 50 uV/us during a signal hold, which read as a gain error of -2.2 %.
+   With clkc high for the whole high half of the clock, the input pair sat with its drains and
+   source at ground and drew gate current out of the held plates for half of every clock. A
+   converter run with the input gates replaced by capacitors held inn flat. clkc is now a pulse
+   of 50 to 70 ns, and the SR latch keeps the decision. inn then moved +4 uV/us.
+
+Slow end of the strobe stalled the converter
+   The first strobe pulse ended on a slow RC edge at a NAND input, so clkc fell over tens of
+   nanoseconds and half reset the StrongARM, and five of six converter runs stopped with
+   "timestep too small" 100 to 130 ns after a clock edge. The delayed copy is now squared by two
+   inverters before the NAND.
+
 Top-plate switch leakage
    The PMOS top-plate switch leaks into inp by overlap tunnelling, about 1.7 pA/V for each
    0.15 um of width at fast_hot. The switch is minimum size, with its well on vcm to keep its
@@ -133,11 +177,29 @@ Cs right plate dipped below avss
    after the right plate is on sum. That sample went to 1.994.
 
 Ramp bench operating point failed at reltol 1e-5
-   With the clockgen's gating latch the operating point did not converge. The ramp deck sets
-   initial conditions on the phases, rshunt of 1 TOhm (about 0.2 pA on sum) and vntol 1e-6.
+   With the first clockgen's gating latch the operating point did not converge, and the deck
+   held the phases by initial conditions and a shunt option. The clockgen now holds phi1 high
+   whenever ramp_en is low, and the deck starts in phi1 with the integrator in reset, so every
+   node has a DC path and the default stepping converges.
 
-Leak through the kit's MIM model
-   Each cap_cmim holds a 55 mOhm series resistor, and ngspice adds about 0.32 pS from each
-   top plate to ground. With 529 top plates on sum this is about 35 pA, which drifts the ramp
-   by about 8 uV a microsecond and lowers the step ratio by about 0.4 % at tt. It is a fault
-   of the simulation, not of the circuit, and it also bears on the sample-and-hold droop.
+Steps biased by the shunt option
+   With ``.options rshunt=1e12`` the ramp bench's steps were 0.4 to 0.75 % short and the ratio
+   read 1.9943 at tt, because the option also shunts the node behind each cap_cmim's series
+   resistor: 100 units at 0.2 V drew 20.2 pA with it and 0.85 pA without. We first took this
+   for a leak of the kit's MIM model, which it is not. No deck uses a shunt option now, and every
+   node has a DC path in the state a deck starts in (phi1 held, integrator in reset).
+
+Settling measured across the sum switch's kick
+   The ramp bench's settling window ended 5 ns before phi2 fell, but phi2e now falls 5 to 7 ns
+   earlier, so the kick of the opening sum switch landed inside the window and settling read
+   486 ns at tt. The window now ends 5 ns before phi2e falls (383 ns).
+
+Loop bench operating point at slow_cold
+   Gmin and source stepping failed and the loop bench fell back to a transient operating point
+   with vcm at 0.41 to 0.48 V, because the held top plates have only leakage to set them. A
+   .nodeset near their held level lets every corner converge with the default stepping.
+
+Planted slips that did not move the ratio
+   Driving the second unit's sum switch from phi2 in place of phi2e gave a ratio of 2.0039, and
+   its vbase switch from phi1 gave 1.9958, because one minimum switch carries far less than the
+   1 % of charge that the row needs. The planted fault drives that sum switch from phi1e.
