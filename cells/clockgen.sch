@@ -224,21 +224,21 @@ C {lab_pin.sym} 1580 -400 0 0 {name=l62 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 1620 -370 0 1 {name=l63 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 -400 0 1 {name=l64 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=MP9
-l=4u
+l=0.13u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -90 0 1 {name=l65 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 420 -90 0 1 {name=l65 sig_type=std_logic lab=s9p}
 C {lab_pin.sym} 380 -60 0 0 {name=l66 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} 420 -30 0 1 {name=l67 sig_type=std_logic lab=phi1_b}
 C {lab_pin.sym} 420 -60 0 1 {name=l68 sig_type=std_logic lab=avdd}
-T {long channels make the early phases} 460 -110 0 0 0.2 0.2 {}
-T {lead by 4 to 13 ns} 460 -90 0 0 0.2 0.2 {}
+T {minimum switch of a starved inverter; a long switch} 460 -110 0 0 0.2 0.2 {}
+T {kicked phi1_b 0.5 V past the rails through its gate} 460 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MN9
-l=10u
+l=0.13u
 w=0.15u
 ng=1
 m=1
@@ -247,9 +247,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 30 0 1 {name=l69 sig_type=std_logic lab=phi1_b}
 C {lab_pin.sym} 380 60 0 0 {name=l70 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 420 90 0 1 {name=l71 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 420 90 0 1 {name=l71 sig_type=std_logic lab=s9n}
 C {lab_pin.sym} 420 60 0 1 {name=l72 sig_type=std_logic lab=avss}
-T {NMOS 2.5 times longer to match the PMOS edge} 460 20 0 0 0.2 0.2 {}
+T {minimum switch, as MP9} 460 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MP10
 l=0.4u
 w=0.3u
@@ -277,20 +277,20 @@ C {lab_pin.sym} 580 60 0 0 {name=l78 sig_type=std_logic lab=phi1_b}
 C {lab_pin.sym} 620 90 0 1 {name=l79 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 620 60 0 1 {name=l80 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=MP11
-l=4u
+l=0.13u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -90 0 1 {name=l81 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 820 -90 0 1 {name=l81 sig_type=std_logic lab=s11p}
 C {lab_pin.sym} 780 -60 0 0 {name=l82 sig_type=std_logic lab=phi2e}
 C {lab_pin.sym} 820 -30 0 1 {name=l83 sig_type=std_logic lab=phi2_b}
 C {lab_pin.sym} 820 -60 0 1 {name=l84 sig_type=std_logic lab=avdd}
 T {as MP9} 860 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=MN11
-l=10u
+l=0.13u
 w=0.15u
 ng=1
 m=1
@@ -299,7 +299,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 30 0 1 {name=l85 sig_type=std_logic lab=phi2_b}
 C {lab_pin.sym} 780 60 0 0 {name=l86 sig_type=std_logic lab=phi2e}
-C {lab_pin.sym} 820 90 0 1 {name=l87 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 820 90 0 1 {name=l87 sig_type=std_logic lab=s11n}
 C {lab_pin.sym} 820 60 0 1 {name=l88 sig_type=std_logic lab=avss}
 T {as MN9} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=MP12
@@ -625,3 +625,78 @@ C {lab_pin.sym} 1620 990 0 1 {name=l412 sig_type=std_logic lab=late_s}
 C {lab_pin.sym} 1580 1020 0 0 {name=l413 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1620 1050 0 1 {name=l414 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1620 1020 0 1 {name=l415 sig_type=std_logic lab=avss}
+T {starved phase inverters} 360 180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 260 0 0 {name=MP9S
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 230 0 1 {name=l901 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 380 260 0 0 {name=l902 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 420 290 0 1 {name=l903 sig_type=std_logic lab=s9p}
+C {lab_pin.sym} 420 260 0 1 {name=l904 sig_type=std_logic lab=avdd}
+T {gate on avss: a source of about 1 uA, so that the early phases} 460 210 0 0 0.2 0.2 {}
+T {lead the late ones by 5 to 18 ns (with CP1 and CP2)} 460 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 380 0 0 {name=MN9S
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 350 0 1 {name=l905 sig_type=std_logic lab=s9n}
+C {lab_pin.sym} 380 380 0 0 {name=l906 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 420 410 0 1 {name=l907 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 420 380 0 1 {name=l908 sig_type=std_logic lab=avss}
+T {NMOS 2.5 times longer to match the PMOS current} 460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=MP11S
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 230 0 1 {name=l909 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 780 260 0 0 {name=l910 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 820 290 0 1 {name=l911 sig_type=std_logic lab=s11p}
+C {lab_pin.sym} 820 260 0 1 {name=l912 sig_type=std_logic lab=avdd}
+T {as MP9S} 860 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 380 0 0 {name=MN11S
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 350 0 1 {name=l913 sig_type=std_logic lab=s11n}
+C {lab_pin.sym} 780 380 0 0 {name=l914 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 820 410 0 1 {name=l915 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 820 380 0 1 {name=l916 sig_type=std_logic lab=avss}
+T {as MN9S} 860 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 520 0 0 {name=CP1
+model=cap_cmim
+w=2.6e-6
+l=2.6e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 400 490 0 1 {name=l917 sig_type=std_logic lab=phi1_b}
+C {lab_pin.sym} 400 550 0 1 {name=l918 sig_type=std_logic lab=avss}
+T {10 fF: with the starved current it sets the late edge,} 440 500 0 0 0.2 0.2 {}
+T {and it holds phi1_b against the kick of MP10 and MN10} 440 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 520 0 0 {name=CP2
+model=cap_cmim
+w=2.6e-6
+l=2.6e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 490 0 1 {name=l919 sig_type=std_logic lab=phi2_b}
+C {lab_pin.sym} 800 550 0 1 {name=l920 sig_type=std_logic lab=avss}
+T {as CP1} 840 500 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Comparator: NMOS-input StrongARM, precharged while clkc is low, and a NAND SR latch that holds comp} -400 -700 0 0 0.4 0.4 {}
+T {Comparator: NMOS-input StrongARM, precharged while clkc is low, and an SR latch that holds comp} -400 -700 0 0 0.4 0.4 {}
 T {StrongARM} 0 -540 0 0 0.3 0.3 {}
 T {SR latch and output} 1000 -540 0 0 0.3 0.3 {}
 T {wire estimates} 2000 -540 0 0 0.3 0.3 {}
@@ -159,17 +159,17 @@ T {Longer pushes tail above avdd at the strobe: the channel charge of 8 um} 310 
 T {lifted the floating tail to 1.27 V, of 20 um to 3.2 V} 310 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -420 0 0 {name=M12
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 980 -420 0 0 {name=l45 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1020 -450 0 1 {name=l46 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 -420 0 1 {name=l47 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 -390 0 1 {name=l48 sig_type=std_logic lab=q}
-T {NAND latch, minimum size; op low sets q} 1060 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -390 0 1 {name=l46 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 -450 0 1 {name=l47 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1020 -420 0 1 {name=l48 sig_type=std_logic lab=avdd}
+T {op low sets q, strong enough to overpower M14} 1060 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -280 0 0 {name=M13
 l=0.13u
 w=0.15u
@@ -179,12 +179,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 980 -280 0 0 {name=l49 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1020 -310 0 1 {name=l50 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 -280 0 1 {name=l51 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 -250 0 1 {name=l52 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 -250 0 1 {name=l50 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 -310 0 1 {name=l51 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1020 -280 0 1 {name=l52 sig_type=std_logic lab=avdd}
+T {cross-coupled keepers, minimum PMOS} 1060 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -140 0 0 {name=M14
-l=0.13u
-w=0.3u
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -192,40 +193,26 @@ spiceprefix=X
 }
 C {lab_pin.sym} 980 -140 0 0 {name=l53 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1020 -170 0 1 {name=l54 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1020 -140 0 1 {name=l55 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1020 -110 0 1 {name=l56 sig_type=std_logic lab=na}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M15
+C {lab_pin.sym} 1020 -110 0 1 {name=l55 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1020 -140 0 1 {name=l56 sig_type=std_logic lab=avss}
+T {weak NMOS keeper, 1 um long, so a set device flips it} 1060 -160 0 0 0.2 0.2 {}
+T {Each latch node is driven by one device or another at all times.} 1060 -20 0 0 0.2 0.2 {}
+T {The first NAND latch left the node inside each stack floating between} 1060 0 0 0 0.2 0.2 {}
+T {two off devices, and the converter stalled as the strobe ended.} 1060 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -420 0 0 {name=M15
 l=0.13u
 w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 0 0 0 {name=l57 sig_type=std_logic lab=op}
-C {lab_pin.sym} 1020 -30 0 1 {name=l58 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1020 0 0 1 {name=l59 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1020 30 0 1 {name=l60 sig_type=std_logic lab=avss}
-T {op and on drive the bottom of each stack, where the gate sees} 1060 -20 0 0 0.2 0.2 {}
-T {the same channel whatever the latch holds; on the top device} 1060 0 0 0 0.2 0.2 {}
-T {the load followed the last decision, a 0.9 mV hysteresis} 1060 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -420 0 0 {name=M16
-l=0.13u
-w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -420 0 0 {name=l61 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1520 -450 0 1 {name=l62 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1520 -420 0 1 {name=l63 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1520 -390 0 1 {name=l64 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1480 -420 0 0 {name=l57 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1520 -390 0 1 {name=l58 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1520 -450 0 1 {name=l59 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 -420 0 1 {name=l60 sig_type=std_logic lab=avdd}
 T {on low sets qb} 1560 -440 0 0 0.2 0.2 {}
-T {four times the width of M13, so a DC operating point lands in a held state.} 1560 -300 0 0 0.2 0.2 {}
-T {With equal sizes it often found the metastable point (q = qb = 0.6 V,} 1560 -280 0 0 0.2 0.2 {}
-T {10 to 38 uA through the latch, comp at mid-supply)} 1560 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -280 0 0 {name=M17
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -280 0 0 {name=M16
 l=0.13u
 w=0.6u
 ng=1
@@ -233,34 +220,24 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -280 0 0 {name=l65 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1520 -310 0 1 {name=l66 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1520 -280 0 1 {name=l67 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1520 -250 0 1 {name=l68 sig_type=std_logic lab=qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -140 0 0 {name=M18
-l=0.13u
-w=0.3u
+C {lab_pin.sym} 1480 -280 0 0 {name=l61 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1520 -250 0 1 {name=l62 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1520 -310 0 1 {name=l63 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1520 -280 0 1 {name=l64 sig_type=std_logic lab=avdd}
+T {four times the width of M13, so a DC operating point lands in a held state} 1560 -300 0 0 0.2 0.2 {}
+T {rather than on the metastable point} 1560 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -140 0 0 {name=M17
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -140 0 0 {name=l69 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1520 -170 0 1 {name=l70 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1520 -140 0 1 {name=l71 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1520 -110 0 1 {name=l72 sig_type=std_logic lab=nb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M19
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 0 0 0 {name=l73 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1520 -30 0 1 {name=l74 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1520 0 0 1 {name=l75 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1520 30 0 1 {name=l76 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1480 -140 0 0 {name=l65 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1520 -170 0 1 {name=l66 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1520 -110 0 1 {name=l67 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1520 -140 0 1 {name=l68 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 140 0 0 {name=M20
 l=0.13u
 w=0.3u
@@ -334,15 +311,3 @@ value=0.5f
 }
 C {lab_pin.sym} 2150 -30 0 1 {name=l99 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2150 30 0 1 {name=l100 sig_type=std_logic lab=avss}
-C {sg13g2_pr/cap_cmim.sym} 270 400 0 0 {name=CT
-model=cap_cmim
-w=2e-6
-l=2e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 270 370 0 1 {name=l200 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 270 430 0 1 {name=l201 sig_type=std_logic lab=avss}
-T {about 6 fF on tail, which floats in reset. With only its femtofarad} 310 380 0 0 0.2 0.2 {}
-T {junctions the converter stalled as the strobe ended; the tail now falls} 310 400 0 0 0.2 0.2 {}
-T {under 1 ns later} 310 420 0 0 0.2 0.2 {}

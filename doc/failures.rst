@@ -31,6 +31,19 @@ Unquoted library path lowered
    Without quotes ngspice lowers the case of the ``simulation`` path and stops. The path is
    quoted in ``spice/pesra_logic.spice``, where ngspice 45 keeps its case.
 
+Clock generator
+---------------
+
+Phase inverters kicked their outputs past the rails
+   The slow inverters that make the late phases were long-channel devices (0.15u/4u and
+   0.15u/10u). In inversion half of a 1.5 um^2 channel couples the gate to the output, and the
+   output had only a few femtofarads, so each edge of phi2e threw phi2_b to -0.88 V and +2.1 V,
+   and phi1_b to -0.68 V and +1.9 V, forward-biasing every junction on those nodes. They are
+   now starved inverters: minimum switches, long devices with their gates on the rails as
+   current sources, and 10 fF of cap_cmim on each output. phi1_b and phi2_b stay within 20 mV of
+   the rails, and the early phases lead the late ones by 5 to 18 ns at the three corners
+   (a scratch bench of the clockgen with estimated phase loads).
+
 Sample-and-hold and comparator
 ------------------------------
 
@@ -45,7 +58,8 @@ Self-timed comparator gave false decisions
    The first comparator flipped comp to 1 during its self-timed reset, 40 to 50 ns after the
    strobe, with its input 6 to 12 mV negative, so no conversion ended valid, and the converter
    stopped with "timestep too small" in the same window. It is now a plain StrongARM reset by
-   clkc low with a NAND SR latch that holds the decision.
+   clkc low with an SR latch that holds the decision (first a NAND latch, now a ratioed one; see
+   below).
 
 Tail node overshoot
    A 0.15u/20u tail switch pushed its floating source node to 3.2 V at each strobe, from the
@@ -79,11 +93,24 @@ Held plates drooped through the comparator's input pair
    converter run with the input gates replaced by capacitors held inn flat. clkc is now a pulse
    of 50 to 70 ns, and the SR latch keeps the decision. inn then moved +4 uV/us.
 
-Slow end of the strobe stalled the converter
-   The first strobe pulse ended on a slow RC edge at a NAND input, so clkc fell over tens of
-   nanoseconds and half reset the StrongARM, and five of six converter runs stopped with
-   "timestep too small" 100 to 130 ns after a clock edge. The delayed copy is now squared by two
-   inverters before the NAND.
+Stack nodes of the NAND latch stalled the converter
+   Five of six converter runs at reltol 1e-5 stopped with "timestep too small" 100 to 130 ns
+   after a clock edge, as the strobe ended. We first took the slow RC edge that ended the
+   strobe pulse for the cause and squared it with two inverters; the runs still stopped. Five
+   runs cut down to the failing window all stopped while the node inside each NAND stack of
+   the SR latch floated between two off devices (one sat at -76 mV). A small capacitor on those
+   nodes, or the stack swapped, let all five finish. The latch is now a set-dominant ratioed
+   latch with no series stack: a PMOS from each StrongARM output sets its side, and
+   cross-coupled keepers, the NMOS 1 um long, hold the state. All five runs then finish.
+
+Converter stopped at xtrtol 10 with the ratioed latch
+   With the new latch, a convert run at tt stopped with "timestep too small" at 57.1 us and one
+   at slow_cold at 495.1 us, both 116 to 133 ns after a clock edge, as the strobe ended.
+   Windows of the tt run to 57.2 us finished at xtrtol 1, 2 and 4, with trapezoidal
+   integration, at reltol 1e-4, with 1 fF on the clockgen's stack nodes and with gmin 1e-10;
+   at xtrtol 10 it stopped at the same time point again with itl4 raised to 100, so the step
+   control and not the Newton limit gave out. The converter benches now run at xtrtol 4, where
+   ten of ten convert runs at tt finished.
 
 Top-plate switch leakage
    The PMOS top-plate switch leaks into inp by overlap tunnelling, about 1.7 pA/V for each
