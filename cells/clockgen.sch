@@ -573,8 +573,8 @@ C {lab_pin.sym} 2020 570 0 1 {name=l330 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 1980 600 0 0 {name=l331 sig_type=std_logic lab=pulse_b}
 C {lab_pin.sym} 2020 630 0 1 {name=l332 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2020 600 0 1 {name=l333 sig_type=std_logic lab=avss}
-T {late_b sharpened, because a slow end of the strobe} 1160 800 0 0 0.2 0.2 {}
-T {left the comparator's latch half reset and stalled the simulator} 1160 820 0 0 0.2 0.2 {}
+T {late_b squared by two inverters, so that the strobe ends} 1160 800 0 0 0.2 0.2 {}
+T {on a clean edge and not on the slow RC edge of late_b} 1160 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MP20
 l=1u
 w=0.3u

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
-specification and the plan and worked concrete cases through it. The table keeps each
-fault that held, what was done about it, and the run or test that covers it. "Not run
-yet" marks a cover whose part comes later; those parts stand in ``signoff/pending``.
+specification and the plan and worked concrete cases through it (R1 to R14, S1). The first
+cut was reviewed again on its netlists, benches and scripts (C1 to C12). The table keeps each
+fault that held, what was done about it, and the run or test that covers it. "Not run yet"
+marks a cover whose part comes later; those parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +39,8 @@ yet" marks a cover whose part comes later; those parts stand in ``signoff/pendin
      - serious
      - The trim code is computed from one mid-code transfer in each range; model and
        agreement are separate benches; ``transfer`` runs at vrefs 0.25 V.
-     - Seconds per clock of the whole converter in the README: 3.6 s at tt with reltol 3e-4.
-       At 1e-5, and at slow_cold, the converter stops at its first time point, so those
-       figures are still open, and the converter benches run in ``make sweeps``.
+     - Seconds of CPU a clock of the whole converter at tt and at slow_cold with reltol 1e-5,
+       in the README (2.4 s at tt and 2.3 s at slow_cold, at xtrtol 4); the trim bench runs in CI.
    * - R4
      - With vrefs 0.55 V in the 0.25 V range the signal count wrapped the 9-bit counter and
        gave code 0 with valid high; with vrefs 0.75 V in the 0.5 V range the conversion hung.
@@ -123,3 +123,94 @@ yet" marks a cover whose part comes later; those parts stand in ``signoff/pendin
      - ``agreement.code_diff_lsb`` is the magnitude of the difference, and its measurement is
        tested with the model above and below the transistors.
      - Not run yet: the agreement bench is pending, and its pending row carries the rule.
+   * - C1
+     - The first comparator's self-timed reset flipped comp to 1 with its input 6 to 12 mV
+       negative, so no conversion ended valid, and the converter stalled in that window.
+     - serious
+     - A plain StrongARM reset by clkc low, with an SR latch that holds the decision. The NAND
+       latch of the review's fix stopped the simulator as the strobe ended (the node inside
+       each stack floated between two off devices), so the latch is set-dominant and ratioed,
+       with no series stack.
+     - ``comparator`` bench at every corner and ``conversion_typical`` at tt, run.
+   * - C2
+     - clkc rose 0.07 ns after phi1e, inside the Cs charge dump into vbase, so decisions
+       depended on the simulator's step control.
+     - serious
+     - clkc rises 55 to 70 ns after the clock edge (at least 40 ns after phi1), once vbase has
+       settled.
+     - ``ramp`` bench prints ``vbase_strobe_mv``, ``inn_strobe_mv`` and ``strobe_delay_ns``,
+       run; C2_XTRTOL.
+   * - C3
+     - vref and vbase were 10 to 20 fF nodes behind 1 kOhm; vref dipped 54 mV and the ramp
+       bench's operating point failed without a shunt.
+     - serious
+     - 2 pF cap_cmim on vref and on vbase inside the integrator, 10 pF of pin and board
+       capacitance in every bench.
+     - ``ramp`` bench prints ``vref_dip_mv`` and ``vbase_dip_mv`` (under 2 mV), run.
+   * - C4
+     - ``rshunt=1e12`` shunted the node behind each cap_cmim and biased the steps by 0.4 to
+       0.75 %.
+     - serious
+     - No shunt option in any deck; the ramp bench starts in phi1.
+     - ``step_ratio`` at every corner and in the mismatch run, run.
+   * - C5
+     - In idle inp, inn, the S/H bottom plate, the Cs plates and the comparator's inner nodes
+       floated, so the operating point failed.
+     - serious
+     - Idle tracks vrefs with the top plates on vcm, phi1 holds whenever phi2 is off, the
+       comparator is precharged while clkc is low.
+     - ``convert`` bench prints ``op_default_stepping`` (1 at every corner), run.
+   * - C6
+     - The comparator bench drove its inputs through 20 kOhm, so it could not see the kick on
+       floating plates.
+     - serious
+     - The bench holds the inputs floating on 1 pF from an initial condition; the input pair
+       is 1 um^2 a side. In the converter the kick also reached inp through the S/H's ramp
+       gate, which is now 8u/1u and 16u/1u (``doc/failures.rst``).
+     - ``comparator`` bench (``offset_mv``, ``decision_ns``, ``kick_mv``) at every corner, run.
+   * - C7
+     - The whole converter simulated at 3.2 to 4.4 s a clock, so its rows were left out of CI.
+     - serious
+     - The repairs of C1, C2 and C8, grouped CF and trim units, xtrtol 4 (at 10 the converter
+       stopped as a strobe ended).
+     - Seconds a clock at tt and slow_cold in the README; convert, transfer, offset and trim
+       in CI, run. The 1 s budget is not met (``cpu_per_clock`` in ``signoff/pending``).
+   * - C8
+     - Most of the integrator, S/H and comparator was logic; the comparator's integration
+       capacitors took 0.53 uW.
+     - serious
+     - Unit 1 driven by the phases, trim and selects decoded in the logic, no S/H interlocks,
+       the plain comparator.
+     - ``power`` row and the MOS count in the README, run.
+   * - C9
+     - Ten slips in the Tcl measurements passed the tests.
+     - serious
+     - Counts asserted, cases with a non-zero offset and with unequal bows in both orders,
+       trim.tcl and the ramp figure tested, the strobe delayed in the cases, range_q moved on
+       the start edge, trim 0010 and each code bit in the cosim check.
+     - Each slip was applied once to a copy. The tests now fail on the strobe taken on clkc
+       falling, a count sign, the range read at the start edge, the offset's sign, worst
+       taken as best, the trim code's sign and the failed flag, and the cosim check fails on
+       reversed trim bits. Two still pass: decisions read on clk rising and staircase levels
+       read at clk rising. The SR latch holds comp from one strobe to the next and the ramp is
+       settled through the high half, so both give the same answer on any waveform that this
+       circuit makes, and no case can tell them apart.
+   * - C10
+     - The planted fault made the ramp's operating point fail instead of missing its row.
+     - serious
+     - The second Cs unit's sum switch driven by phi1e in place of phi2e, which simulates.
+     - ``signoff run`` catches it on ``step_ratio`` at every corner, run.
+   * - C11
+     - ``make convert`` printed no code, figures named no run, schematics were typed by Python.
+     - minor
+     - ``make convert`` prints both codes; every figure names its run; the schematics are
+       hand-written xschem files.
+     - A clean clone runs the two README commands, run.
+   * - C12
+     - The droop budget judged the common-mode droop, not the difference of inp and inn.
+     - minor
+     - The budget is differential. Besides, with clkc high for the whole high half the
+       comparator's input pair drew gate current out of inn (50 uV/us at fast_hot, a gain
+       error of -2.2 %), so the strobe is now a 60 ns pulse.
+     - ``gain_error`` at fast_hot, run; the droop design run at fast_hot with inp at 0.1 and
+       0.65 V is not run yet.

@@ -143,6 +143,14 @@ Noise referred through the bench network
 Measurements
 ------------
 
+Trim applied with the wrong sign
+   The trim bench raised the code for a positive gain error, and its test asserted the same,
+   on the premise that a positive error meant a long step. A positive error is a span wider
+   than 192 codes, that is a short step, and each code switches 2 more units into CF and
+   shortens the step further. The committed code 10 took the gain error at tt from +0.6 %
+   (code 8) to +1.16 % in a CI run of the transfer bench. The bench now lowers the code for a
+   positive error, and the test asserts that.
+
 Waveform reader took three minutes a run
    Reading a 375,000-row table took 171 s, because ``dict lappend`` copied each column on
    every row. The reader now fills one list a column and builds the dictionary once (9 s),

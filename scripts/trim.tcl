@@ -13,11 +13,13 @@ namespace eval trim {
     variable percent_per_code [expr {100.0 * 2 / 512}]
 }
 
-# Trim code that cancels a mean gain error in % of full scale
+# Trim code that cancels a mean gain error in % of full scale. Each code
+# switches 2 more units into CF, which shortens the step and widens the
+# span, so a positive error (span too wide) asks for a lower code.
 proc trim::code {mean} {
     variable middle
     variable percent_per_code
-    set code [expr {$middle + round($mean / $percent_per_code)}]
+    set code [expr {$middle - round($mean / $percent_per_code)}]
     return [expr {min(max($code, 0), 15)}]
 }
 

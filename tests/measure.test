@@ -198,13 +198,13 @@ test operating-point {default stepping reads 1, the transient fallback 0, no ope
 
 # Trim code
 
-test trim-sign {a long step asks for more CF, so a positive error raises the code} -body {
+test trim-sign {a short step (span too wide, positive error) asks for less CF, so a lower code} -body {
     list [trim::code 0.0] [trim::code 1.0] [trim::code -1.0] [trim::code 0.19] [trim::code 0.2]
-} -result {8 11 5 8 9}
+} -result {8 5 11 8 7}
 
 test trim-limits {the code stays within 0 to 15} -body {
     list [trim::code 5.0] [trim::code -5.0]
-} -result {15 0}
+} -result {0 15}
 
 # Broken inputs
 
