@@ -128,9 +128,10 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
        negative, so no conversion ended valid, and the converter stalled in that window.
      - serious
      - A plain StrongARM reset by clkc low, with an SR latch that holds the decision. The NAND
-       latch of the review's fix stopped the simulator as the strobe ended (the node inside
-       each stack floated between two off devices), so the latch is set-dominant and ratioed,
-       with no series stack.
+       latch of the review's fix stopped the simulator as the strobe ended in five cut-down
+       runs, which all finished once the node inside each stack no longer floated between two
+       off devices, so the latch is set-dominant and ratioed, with no series stack. The
+       converter still stopped as a strobe ended at xtrtol 10, and runs at xtrtol 4 (C7).
      - ``comparator`` bench at every corner and ``conversion_typical`` at tt, run.
    * - C2
      - clkc rose 0.07 ns after phi1e, inside the Cs charge dump into vbase, so decisions
@@ -139,7 +140,9 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - clkc rises 55 to 70 ns after the clock edge (at least 40 ns after phi1), once vbase has
        settled.
      - ``ramp`` bench prints ``vbase_strobe_mv``, ``inn_strobe_mv`` and ``strobe_delay_ns``,
-       run; C2_XTRTOL.
+       run. The convert bench at tt (127 and 128 LSB, 0.25 V range) gave codes 128 and 129
+       at xtrtol 4 and at xtrtol 1, fractional codes within 0.0007 LSB (scratch runs of the
+       deck; the xtrtol 10 runs stopped as a strobe ended).
    * - C3
      - vref and vbase were 10 to 20 fF nodes behind 1 kOhm; vref dipped 54 mV and the ramp
        bench's operating point failed without a shunt.

@@ -25,12 +25,34 @@ step of the 0.25 V range (one unit), and a 4-bit trim word moves CF alone.
 
 ## Results
 
-Figures from `signoff run signoff/pesra.toml` as CI runs it (RESULTS_RUN), on the schematic:
-xschem netlists with the kit's junction areas and estimated wire loads, no layout yet. Corners
+Figures from `signoff run signoff/pesra.toml` as CI ran it on a clean clone of the commit
+that set trim code 7 (5637c09), on the schematic: xschem netlists with the kit's junction
+areas and estimated wire loads, no layout yet. Corners
 are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C); the mismatch rows use
 10 fixed seeds at tt. Nothing here comes from the model, which is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Failed conversions, 10 inputs at tt, two conversions back to back | 0 | 0 | every input | met on the schematic |
+| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | met on the schematic |
+| Offset after reference subtraction, 0.5 V range | -2 to 2 LSB | 0.012 LSB | fast_hot | met on the schematic |
+| Offset, mismatch run | -2 to 2 LSB | 0.042 LSB | tt sample 8 | met on the schematic |
+| Gain error, committed trim code 7 | -1.5 to 1.5 % FS | -0.416 % | fast_hot, 0.5 V range | met on the schematic |
+| Gain error before trim, code 8 | reported | +0.375 % and +0.381 % | tt, 0.25 and 0.5 V ranges | measured on the schematic |
+| Trim code chosen by the trim bench | reported | 7 | tt | measured on the schematic |
+| Step ratio of the two ranges | 1.98 to 2.02 | 2.0030 | fast_hot | met on the schematic |
+| Step ratio, mismatch run | 1.98 to 2.02 | 2.0098 | tt sample 2 | met on the schematic |
+| OTA DC gain, output 0.2 to 0.8 V | at least 50 dB | 68.8 dB | fast_hot | met on the schematic; the row asks for the extracted layout, pending |
+| Integrator loop phase margin, ramp and reset | at least 60 deg | 62.6 deg | fast_hot | met on the schematic |
+| Step settling to 1 % | at most 500 ns | 420.7 ns | fast_hot | met on the schematic |
+| Analog supply power, averaged over conversions | at most 12 uW | 5.79 uW | tt | met on the schematic |
+| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | measured on the schematic; the architecture's budget is 60 uV |
+| INL, model agreement, logic bench, reset test, flow | see the specification | | | not built yet |
+
+In the same run the ten convert inputs at tt came out exact in both ranges (codes 5, 63, 64,
+127, 128, 191, 192 and 250 for inputs of as many LSB), and the comparator bench gave an offset
+of -0.08 to -0.11 mV, a decision in 10.5 to 13.8 ns and a kick of 8.4 to 11.3 mV on a
+floating 1 pF input.
 
 Rows not yet met and parts not yet built are listed, with their reasons, in
 `signoff/pending`; every sign-off run prints them. `signoff` is a tool that this project
@@ -42,7 +64,7 @@ verdict is SIGNOFF OPEN.
 Two commands do the whole set-up on a fresh machine with the tools below. The first builds
 the netlists and the control logic, converts a default input at the typical corner (two
 conversions back to back, inputs of 127 and 128 LSB in the 0.25 V range, on transistors) and
-prints both codes; it takes CONVERT_MINUTES minutes. The second runs the tests.
+prints both codes; it takes about 22 minutes of CPU on one core. The second runs the tests.
 
 ```
 make convert
@@ -124,7 +146,7 @@ start, and a start while busy is ignored.
 | comp | out | comparator decision |
 | avdd, avss | supply | 1.08 to 1.32 V |
 
-Every enable and its complement come from `pesra_ctrl`, registered there.
+Every enable and its complement come from `pesra_ctrl`, each pair from one flop and an inverter.
 
 ### Files
 
@@ -171,6 +193,26 @@ The control logic runs in ngspice through d_cosim, so every whole-converter run 
 ngspice process on one core, with 123 MOS. ngspice sets trtol to 1 for the XSPICE devices;
 the sign-off configuration sets `xtrtol` to 4 and every converter bench runs at reltol 1e-5.
 
-CPU_TABLE
+One clock of the whole converter, measured on the convert bench (inputs of 127 and 128 LSB in
+the 0.25 V range, 530 clocks, operating point and the Tcl measurement included) as CPU time
+of `signoff sim`, on this 8-core machine while a CI run shared it:
 
-CI_TIME
+| Corner | xtrtol | reltol | CPU | A clock |
+|---|---|---|---|---|
+| tt | 4 | 1e-5 | 1301 s | 2.45 s |
+| slow_cold | 4 | 1e-5 | 1237 s | 2.33 s |
+| tt | 1 | 1e-5 | 1665 s | 3.14 s |
+
+At xtrtol 1 the tt run gave the same codes (128 and 129) and fractional codes within 0.0007 LSB
+of the run at 4. At xtrtol 10 a clock cost about 1.8 s, but the converter stopped with
+"timestep too small" as a strobe ended, at tt and at slow_cold (`doc/failures.rst`). The
+architecture's budget is 1 s a clock, so this is a miss (`cpu_per_clock` in `signoff/pending`).
+
+A clean clone's `.ci/run` with an empty HOME took 88 minutes (5284 s) on this 8-core
+machine, and ended `73 passed, 0 failed`; the pesra sign-off was 5018 s of it, its planted
+fault 249 s. The whole-converter runs set the time: ten convert runs of 430 to 530 clocks,
+six transfer and two trim runs of about 500 clocks, and thirteen offset runs of about 240
+clocks, at 2.3 to 2.5 s a clock. Ten convert runs on eight cores finish in two waves, so the
+last 25 minutes use two cores. CI thus misses its 30-minute aim and stays inside its
+120-minute limit on 8 cores; on fewer cores it would not. Longer sweeps have no make target
+yet: every row's bench runs in CI.
