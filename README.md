@@ -176,7 +176,7 @@ value.
 
 The `trim` bench runs one transfer in each range at the middle code 8 at the typical corner
 and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. The code
-it chose on the schematic, 10, is committed in `spice/trim.spice`, and every other bench uses it
+it chose on the schematic, 7, is committed in `spice/trim.spice`, and every other bench uses it
 unchanged.
 
 ## Latch-up and wide-metal rules
