@@ -64,10 +64,13 @@ xsample_hold vin vrefs ramp vbase vcm sh_top_b sel_vin sel_vin_b sel_vrefs sel_v
 cinp inp 0 10f
 cinn inn 0 10f
 
-* The held top plates have only leakage to set their DC level (about 1 V), and at slow_cold gmin
-* and source stepping cannot find it from zero. The nodeset starts the solver there and fixes no
-* voltage.
-.nodeset v(inp)=1 v(inn)=1
+* The held top plates have only leakage to set their DC level, so gmin and source stepping failed
+* at slow_cold and the transient fallback left a different operating point in the reset
+* configuration. A held level of 1 V through 100 Gohm gives them a DC path; at 1 kHz and above
+* 1 pF is below 0.2 Gohm, so the loop gain does not see it.
+vhold hold 0 1
+rhold_p inp hold 100g
+rhold_n inn hold 100g
 
 * DC servo on sum for the ramp configuration, disconnected in reset
 bservo servo 0 v={v(vbase) + 0.05 * tanh(100 * (v(ramp) - target))}

@@ -232,7 +232,11 @@ Settling measured across the sum switch's kick
 Loop bench operating point at slow_cold
    Gmin and source stepping failed and the loop bench fell back to a transient operating point
    with vcm at 0.41 to 0.48 V, because the held top plates have only leakage to set them. A
-   .nodeset near their held level lets every corner converge with the default stepping.
+   .nodeset near their held level did not help: slow_cold still needed the fallback, and the
+   reset configuration's phase margin read 75.6 deg from that operating point against 73.1 deg
+   from a converged one. The bench now holds both top plates at 1 V through 100 Gohm, which the
+   loop gain at 1 kHz and above does not see, and every corner converges with the default
+   stepping (loop bench, schematic, tt 70.5, slow_cold 73.0, fast_hot 62.6 deg).
 
 Planted slips that did not move the ratio
    Driving the second unit's sum switch from phi2 in place of phi2e gave a ratio of 2.0039, and
