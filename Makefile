@@ -21,6 +21,7 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist of $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 
 -include rtl/rtl.mk
+-include scripts/runs.mk
 
 # Tcl measurement tests and the logic's directed test; build/tests/summary holds "passed failed"
 test:

@@ -1,0 +1,50 @@
+# Crossing corners and design runs, outside CI, with their tables in doc/
+
+RUNS_CONFIG := benches/crossings.toml
+RUNS := build/signoff/runs
+
+# crossings: name and corner arguments
+CROSSINGS := slow_high slow_hot fast_low slow_bcs fast_wcs
+CROSSING_ARGS := ota loop ramp comparator hold --samples 0 -j 2
+RUN_ARGS_crossing_slow_high := $(CROSSING_ARGS) --corner slow_cold --at vdd=1.32
+RUN_ARGS_crossing_slow_hot := $(CROSSING_ARGS) --corner slow_cold --at temp=85
+RUN_ARGS_crossing_fast_low := $(CROSSING_ARGS) --corner fast_hot --at vdd=1.08
+RUN_ARGS_crossing_slow_bcs := $(CROSSING_ARGS) --corner slow_bcs
+RUN_ARGS_crossing_fast_wcs := $(CROSSING_ARGS) --corner fast_wcs
+RUN_ARGS_crossing_locked := hold --corner tt,slow_cold,fast_hot -j 2
+
+# design runs
+RUN_ARGS_settle := settle --corner slow_cold
+RUN_ARGS_overrange := overrange --corner tt
+RUN_ARGS_droop := hold --corner fast_hot --at target=0.1,0.65 --at strobes=400 -j 2
+RUN_ARGS_untrimmed := ramp --corner tt --samples 10 --at trim_b0=0 --at trim_b1=0 --at trim_b2=0 --at trim_b3=1 -j 2
+
+CROSSING_RUNS := $(CROSSINGS:%=crossing_%) crossing_locked
+
+.PHONY: crossings design-runs
+
+crossings: $(CROSSING_RUNS:%=$(RUNS)_%.rc)
+	tclsh scripts/runs.tcl crossings doc/crossings.rst $(CROSSING_RUNS)
+
+# The two whole-converter runs take about 20 minutes each, so they start first and together.
+design-runs: $(RUNS)_long.rc $(RUNS)_droop.rc $(RUNS)_untrimmed.rc
+	tclsh scripts/runs.tcl design doc/design_runs.rst
+
+# run NAME: signoff sim into build/signoff/runs_NAME, with its command, output and exit status
+# beside the folder. A run that fails still leaves its status, so that the table shows it.
+runs_sim = echo "signoff sim $(RUNS_CONFIG) $(RUN_ARGS_$(1)) --out $(RUNS)_$(1)" > $(RUNS)_$(1).cmd; \
+	signoff sim $(RUNS_CONFIG) $(RUN_ARGS_$(1)) --out $(RUNS)_$(1) > $(RUNS)_$(1).log 2>&1; \
+	echo $$? > $(RUNS)_$(1).rc
+
+$(RUNS)_%.rc: $(RUNS_CONFIG) $(NETLISTS)
+	@mkdir -p build/signoff
+	$(call runs_sim,$*)
+
+$(RUNS)_long.rc: $(RUNS_CONFIG) $(NETLISTS) build/verilator/pesra_ctrl.so benches/settle.sp benches/overrange.sp benches/free_run.spice
+	@mkdir -p build/signoff
+	( $(call runs_sim,settle) ) & ( $(call runs_sim,overrange) ) & wait
+	cat $(RUNS)_settle.rc $(RUNS)_overrange.rc > $@
+
+$(CROSSING_RUNS:%=$(RUNS)_%.rc): benches/ota.sp benches/loop.sp benches/ramp.sp benches/comparator.sp benches/hold.sp
+$(RUNS)_droop.rc: benches/hold.sp
+$(RUNS)_untrimmed.rc: benches/ramp.sp
