@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists test convert clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,7 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sc
 
 -include rtl/rtl.mk
 -include scripts/runs.mk
+-include layout/layout.mk
 
 # Tcl measurement tests and the logic's directed test; build/tests/summary holds "passed failed"
 test:

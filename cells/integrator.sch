@@ -10,7 +10,7 @@ T {feedback array} 140 -720 0 0 0.3 0.3 {}
 T {CF is one kit instance with m=497, so a mismatch run gives it the spread of a single unit} 140 -680 0 0 0.2 0.2 {}
 T {and overstates its mismatch. The drawn array keeps every unit.} 140 -660 0 0 0.2 0.2 {}
 T {trim units 2, 4, 8, 16} 420 -620 0 0 0.2 0.2 {}
-T {decoupling and wire estimates} 1700 -720 0 0 0.3 0.3 {}
+T {decoupling} 1700 -720 0 0 0.3 0.3 {}
 T {2 pF each, because every phi1 edge dumps Cs times vref into vref and vbase} 1700 -690 0 0 0.2 0.2 {}
 T {Cs units} 140 -420 0 0 0.3 0.3 {}
 T {unit 1} 40 -260 0 0 0.3 0.3 {}
@@ -116,34 +116,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1800 -630 0 1 {name=l20 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 1800 -570 0 1 {name=l21 sig_type=std_logic lab=avss}
-C {capa.sym} 1900 -600 0 0 {name=CW1
-m=1
-value=50f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1900 -630 0 1 {name=l22 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1900 -570 0 1 {name=l23 sig_type=std_logic lab=avss}
-C {capa.sym} 2000 -600 0 0 {name=CW2
-m=1
-value=150f
-footprint=1206
-device="wire estimate, array bottom plates"}
-C {lab_pin.sym} 2000 -630 0 1 {name=l24 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 2000 -570 0 1 {name=l25 sig_type=std_logic lab=avss}
-C {capa.sym} 2100 -600 0 0 {name=CW3
-m=1
-value=20f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2100 -630 0 1 {name=l26 sig_type=std_logic lab=vbase}
-C {lab_pin.sym} 2100 -570 0 1 {name=l27 sig_type=std_logic lab=avss}
-C {capa.sym} 2200 -600 0 0 {name=CW4
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2200 -630 0 1 {name=l28 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2200 -570 0 1 {name=l29 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=MVN1
 l=0.13u
 w=0.3u
