@@ -242,3 +242,65 @@ Planted slips that did not move the ratio
    Driving the second unit's sum switch from phi2 in place of phi2e gave a ratio of 2.0039, and
    its vbase switch from phi1 gave 1.9958, because one minimum switch carries far less than the
    1 % of charge that the row needs. The planted fault drives that sum switch from phi1e.
+
+Drawn core
+----------
+
+Step ratio of 2.509 on the first extraction
+   The first drawn core read a step ratio of 2.509 on the ramp bench at tt (schematic 2.0006),
+   and the 0.25 V range's step was 6 % large. In the active cell the Metal4 drops of lp2 and
+   rp2 ran side by side for about 75 um and coupled 14.0 fF, and lp1 to rp1 coupled 1.76 fF,
+   which adds straight to a Cs unit of 24.6 fF. The left-plate switches now sit at the west end
+   of the switch row and the right-plate switches at the east end, and the west pins run lp1,
+   lp2, ramp, t0 to t3, vref, vbase, rp1, rp2, sum, so the lp and rp trunks are more than
+   30 um apart. The cell alone now has no lp to rp or sum capacitance, the assembled core 0.02
+   to 0.39 fF a pair, and the ratio reads 1.9997 on the ramp bench at tt.
+
+Channel coupling of the left plates
+   In the first channel between the array and the active cell, lp2 coupled 0.8 fF to rp1 from
+   a neighbouring column. No lp column is now placed next to a sum, rp1 or rp2 column, and the
+   lp columns run eastmost.
+
+Resistor not extracted
+   Magic writes no EXTBlock (111/0) for rppd, so the extractor found no resistor and LVS failed.
+   The script writes the layer into a small GDS cell of its own and reads it with ``gds
+   readonly``. Magic recognises the rppd only where that layer sits in the same cell when it
+   reads the GDS, so the simulated netlist is extracted in the drawing session.
+
+Rule errors of the first cut
+   NW.e at the n-well ties (enclosure 0.2 um, now 0.25 um), M2.d on the rppd generator's own via
+   pads (drawn with ``vias 0``), M3.d on short tracks (stretched to 0.4 um between via centres),
+   M1.b where contact stubs ran past the contact centre, and MIM.h where a centred TopVia2 left
+   no room for the TopVia1 cuts of the sum tap.
+
+628 capacitor instances in the extraction
+   Magic extracts every unit as its own cap_cmim, 628 in all with the dummies, and every MOS
+   finger as its own device, 90 against the schematic's 43. ext2spice's merge options leave
+   these kit subcircuits apart, and the ramp bench took 5 min 56 s against 3 min 27 s on the
+   schematic. ``layout/netlist.tcl`` writes the netlist that is simulated: parallel units and
+   fingers are one instance with ``m``, shorted dummies are dropped and every wiring capacitor
+   is kept. The ramp bench then takes 3 min 46 s, and the sign-off's LVS and pex accept it.
+
+Floating resistor bodies
+   The first merged netlist made the ota bench's operating point singular, because the body
+   node of each rppd segment had only capacitors on it. Each gets 1e15 Ohm to ground, as the
+   sign-off's own netlist has.
+
+Planted via also broke DRC
+   Erasing the TopVia1 of the rp2 stack also erased the metal around it, and the fault failed
+   DRC as well as LVS. The patch repaints Metal5 and TopMetal1 there, so only LVS fails.
+
+Design runs
+-----------
+
+Held plate far below vcm drooped
+   In ``make design-runs`` at fast_hot, inp - inn moved +15.1 mV over a 402 us hold with inp at
+   0.080 V, and +0.95 mV with inp at 0.649 V, against the architecture's 0.6 mV. About 35 pA
+   reaches the plate when it sits far below vcm, most likely through the off top-plate PMOS
+   switch, whose source is on vcm. Not mended yet: it stands in ``signoff/pending``
+   (``sh_droop_fast_hot``). A T-switch, two PMOS in series with their middle node held at vcm
+   while they are off, would leave the device next to the plate with no voltage across it.
+
+Hold bench stopped as a strobe ended
+   The first droop runs stopped with "timestep too small" at 68 and 260 us, each as a strobe
+   ended, at ngspice's default trtol of 7. The hold bench runs at trtol 1.
