@@ -23,8 +23,9 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - serious
      - PMOS top-plate switches (on at Vsg = vcm, off with the gate at avdd), no attenuation
        capacitor, vcm from a source of 100 kOhm or less.
-     - ``gain_error`` and ``offset`` rows at fast_hot and slow_cold. The top-plate settling
-       and droop design runs are not run yet.
+     - ``gain_error`` and ``offset`` rows at fast_hot and slow_cold, run. ``make design-runs``
+       (schematic, run): top plates within 0.001 uV of each other at the next hold after a
+       full-scale conversion at slow_cold, met; the droop at fast_hot misses (C12).
    * - R2
      - Each step moves Cs (vref + Vos) into CF, so 1 mV of OTA offset is 0.2 % of gain; with
        12 mV the untrimmed error reached 4.9 % against a 2.9 % trim.
@@ -32,7 +33,9 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - Plate connections fixed as in the plan, OTA offset 3 mV or less at 3 sigma (PMOS pair
        of 20 um^2 or more), charge injection 1 % or less at tt.
      - ``gain_error`` rows at every corner, ``trim.gain_error_untrimmed_*`` reported, and the
-       ``ota`` bench's offset. The untrimmed spread over the mismatch run is not run yet.
+       ``ota`` bench's offset, run. ``make design-runs`` (schematic, run): untrimmed gain from
+       the mean step over the 10-sample mismatch run, +0.02 to +1.22 % (0.25 V range) and +0.07
+       to +0.95 % (0.5 V range), inside the trim's reach.
    * - R3
      - A bisection trim search is 2,800 to 5,900 clocks at 0.2 to 0.8 s a clock, which alone
        breaks the CI aim.
@@ -48,8 +51,9 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - A reference count outside 8 to 144 (0.25 V range) or 8 to 72 (0.5 V range) ends the
        conversion with error; the signal ramp stops at ref + 255.
      - Directed Icarus test ``tests/logic`` (reference trip before 8 steps, time-out in
-       each range, clamp at 255), run by ``make test``. The transistor run with vrefs 0.40 V
-       is not run yet.
+       each range, clamp at 255), run by ``make test``. ``make design-runs`` (schematic, run):
+       vrefs 0.40 V ends with error after 151 clocks, and the next conversion gives code 129
+       for 128.5 LSB with valid high.
    * - R5
      - valid was low both while busy and after an error, and the stated longest conversion
        (475 clocks) was shorter than an in-range one with offsets (535).
@@ -71,15 +75,17 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - Not adopted: the sign-off's DRC runs the kit's main deck and its latch-up deck on the
        drawn core, and nothing checks again what the sign-off checks. The layout script draws
        ties and spacing to those rules by construction.
-     - Stated in the README; the drawn core is pending.
+     - ``signoff run signoff/integrator.toml`` runs the kit's deck with its extra rules on
+       the drawn core, DRC clean, run. Stated in the README.
    * - R8
      - With offsets, full-scale trips in the 0.5 V range at vrefs 0.30 V land near 0.82 to
        0.83 V, above the 0.8 V of the gain row.
      - minor
      - The OTA keeps its gain to 0.85 V; the ``ota`` bench reports 0.18 and 0.85 V beside
        the judged 0.2 to 0.8 V.
-     - ``ota`` bench (``edge_gain_db``). Settling near 0.8 V at fast, hot and 1.08 V is not
-       run yet.
+     - ``ota`` bench (``edge_gain_db``), run. ``make crossings`` (schematic, run): settling at
+       most 429 ns and OTA gain at least 66.1 dB at 0.85 V at every crossing, ff 85 C 1.08 V
+       included.
    * - R9
      - With an attenuation capacitor the S/H presented 0.45 pF, and the array's plate adds
        about 0.15 pF, so the OTA load was undercounted.
@@ -115,7 +121,9 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - A diode-stack vcm spreads from about 0.45 V (fast_hot) to 0.9 V (slow_cold).
      - minor
      - vcm must stay within 0.65 to 0.85 V at every corner.
-     - Bias block runs at each corner; the crossings are not run yet.
+     - Bias block runs at each corner, run. ``make crossings`` (schematic, run): vcm reaches
+       0.855 V at ss, 85 C, 1.08 V, which misses; listed in ``signoff/pending``
+       (``vcm_window``).
    * - S1
      - The model-to-transistor difference is judged only by a maximum, so a bench that prints
        model minus transistors passes at -7 LSB.
@@ -215,5 +223,8 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - The budget is differential. Besides, with clkc high for the whole high half the
        comparator's input pair drew gate current out of inn (50 uV/us at fast_hot, a gain
        error of -2.2 %), so the strobe is now a 60 ns pulse.
-     - ``gain_error`` at fast_hot, run; the droop design run at fast_hot with inp at 0.1 and
-       0.65 V is not run yet.
+     - ``gain_error`` at fast_hot, run. ``make design-runs`` (schematic, run): over a 402 us
+       hold at fast_hot inp - inn moves +15.1 mV with inp at 0.080 V and +0.95 mV at 0.649 V,
+       against 0.6 mV, which misses (``sh_droop_fast_hot`` in ``signoff/pending``). The first
+       five strobes move it by the leak alone, so no level-dependent pedestal is left at
+       reltol 1e-5.
