@@ -146,14 +146,19 @@ proc runs::overrange {waves} {
 
 # Logs and figures
 
+proc runs::read_text {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
 # Every "name = number" line of a log, as a dict of lists in log order
 proc runs::log_figures {path} {
     if {![file readable $path]} {
         error "log $path is missing"
     }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [runs::read_text $path]
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
@@ -169,9 +174,7 @@ proc runs::log_failure {path} {
     if {![file readable $path]} {
         return "no log"
     }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
+    set text [runs::read_text $path]
     if {[regexp -line {^.*(Timestep too small|[Ee]rror|aborted|singular matrix|trouble with node).*$} $text line]} {
         return [string trim $line]
     }
