@@ -4,7 +4,9 @@ Design runs
 Four questions of the architecture need runs too long or too special for CI. Each one has a
 bench of its own, and ``make design-runs`` runs them all, at most two simulations at a time,
 and rewrites the table below. Every figure here comes from the schematic: xschem netlists
-with the kit's junction areas and estimated wire loads.
+with the kit's junction areas and estimated wire loads, and trim code 7. These runs were made
+before the integrator core was drawn; the next ``make design-runs`` runs on the drawn core
+with its extracted netlist and trim code 4.
 
 Settling after a full-scale conversion
 --------------------------------------

@@ -36,11 +36,11 @@ runs_sim = echo "signoff sim $(RUNS_CONFIG) $(RUN_ARGS_$(1)) --out $(RUNS)_$(1)"
 	signoff sim $(RUNS_CONFIG) $(RUN_ARGS_$(1)) --out $(RUNS)_$(1) > $(RUNS)_$(1).log 2>&1; \
 	echo $$? > $(RUNS)_$(1).rc
 
-$(RUNS)_%.rc: $(RUNS_CONFIG) $(NETLISTS)
+$(RUNS)_%.rc: $(RUNS_CONFIG) $(NETLISTS) build/layout/integrator_pex.spice
 	@mkdir -p build/signoff
 	$(call runs_sim,$*)
 
-$(RUNS)_long.rc: $(RUNS_CONFIG) $(NETLISTS) build/verilator/pesra_ctrl.so benches/settle.sp benches/overrange.sp benches/free_run.spice
+$(RUNS)_long.rc: $(RUNS_CONFIG) $(NETLISTS) build/layout/integrator_pex.spice build/verilator/pesra_ctrl.so benches/settle.sp benches/overrange.sp benches/free_run.spice
 	@mkdir -p build/signoff
 	( $(call runs_sim,settle) ) & ( $(call runs_sim,overrange) ) & wait
 	cat $(RUNS)_settle.rc $(RUNS)_overrange.rc > $@

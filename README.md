@@ -177,9 +177,12 @@ value.
 ### Trim
 
 The `trim` bench runs one transfer in each range at the middle code 8 at the typical corner
-and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. The code
-it chose on the schematic, 7, is committed in `spice/trim.spice`, and every other bench uses it
-unchanged.
+and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. On the
+drawn core it measured +1.45 % and +1.47 % at code 8 and chose 4 (`signoff sim
+signoff/pesra.toml trim --corner tt`, extracted integrator), which is committed in
+`spice/trim.spice`, and every other bench uses it unchanged. On the schematic the errors were
++0.38 % and the code 7: the wiring of the drawn core adds about 0.3 fF from each Cs unit's left
+plate to its right plate and to sum, about 1 % of a unit.
 
 ## Drawn core
 
