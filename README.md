@@ -181,8 +181,8 @@ and chooses the code that cancels the mean of the two gain errors, at 0.39 % a c
 drawn core it measured +1.45 % and +1.47 % at code 8 and chose 4 (`signoff sim
 signoff/pesra.toml trim --corner tt`, extracted integrator), which is committed in
 `spice/trim.spice`, and every other bench uses it unchanged. On the schematic the errors were
-+0.38 % and the code 7: the wiring of the drawn core adds about 0.3 fF from each Cs unit's left
-plate to its right plate and to sum, about 1 % of a unit.
++0.38 % and the code 7: the wiring of the drawn core raises the step by about 1 %, mostly
+through 0.2 to 0.4 fF from each Cs unit's left plate to its right plate and to sum.
 
 ## Drawn core
 
@@ -238,18 +238,33 @@ the sign-off configuration sets `xtrtol` to 4 and every converter bench runs at 
 
 One clock of the whole converter, measured on the convert bench (inputs of 127 and 128 LSB in
 the 0.25 V range, 530 clocks, operating point and the Tcl measurement included) as CPU time
-of `signoff sim`, on this 8-core machine while a CI run shared it:
+of `signoff sim signoff/pesra.toml convert --corner CORNER --at fullscale=0.25 --at code=128`,
+on this 8-core machine with four other simulations sharing it:
 
-| Corner | xtrtol | reltol | CPU | A clock |
-|---|---|---|---|---|
-| tt | 4 | 1e-5 | 1301 s | 2.45 s |
-| slow_cold | 4 | 1e-5 | 1237 s | 2.33 s |
-| tt | 1 | 1e-5 | 1665 s | 3.14 s |
+| Corner | Integrator | Method | xtrtol | reltol | CPU | A clock |
+|---|---|---|---|---|---|---|
+| tt | extracted | gear | 4 | 1e-5 | 1314 s | 2.48 s |
+| slow_cold | extracted | gear | 4 | 1e-5 | 1318 s | 2.49 s |
+| fast_hot | extracted | gear | 4 | 1e-5 | 1279 s | 2.41 s |
+| tt | schematic | gear | 4 | 1e-5 | 1155 s | 2.18 s |
+| slow_cold | schematic | gear | 4 | 1e-5 | 1191 s | 2.25 s |
+| fast_hot | schematic | gear | 4 | 1e-5 | 1171 s | 2.21 s |
+| tt | schematic | trap | 4 | 1e-5 | 909 s | 1.72 s |
+| slow_cold | schematic | trap | 4 | 1e-5 | 952 s | 1.80 s |
+| fast_hot | schematic | trap | 4 | 1e-5 | 931 s | 1.76 s |
 
-At xtrtol 1 the tt run gave the same codes (128 and 129) and fractional codes within 0.0007 LSB
-of the run at 4. At xtrtol 10 a clock cost about 1.8 s, but the converter stopped with
-"timestep too small" as a strobe ended, at tt and at slow_cold (`doc/failures.rst`). The
-architecture's budget is 1 s a clock, so this is a miss (`cpu_per_clock` in `signoff/pending`).
+The extracted rows ran at trim code 7, before code 4 was chosen on the drawn core; the code
+does not change the number of clocks. In the first 57 us of a tt run ngspice took 46,022
+accepted and 17,480 rejected time points, about 800 a clock, and spent 133 of its 143 s
+evaluating the devices. Most of the points fall within a few nanoseconds of the clock edges,
+the phase edges and the strobe, where each transistor edge of the clockgen and the comparator
+forces steps of picoseconds. At xtrtol 1 an earlier tt run gave the same codes and fractional
+codes within 0.0007 LSB of a run at 4. At xtrtol 10 a clock cost about 1.8 s, but the
+converter stopped with "timestep too small" as a strobe ended, at tt and at slow_cold
+(`doc/failures.rst`). The trapezoidal method gave the same codes as gear at every corner, with
+fractional codes within 0.004 LSB, in 20 % less time, but on this one input only, so the
+benches stay on gear. The architecture's budget is 1 s a clock, so this is a miss
+(`cpu_per_clock` in `signoff/pending`).
 
 A clean clone's `.ci/run` with an empty HOME took 88 minutes (5284 s) on this 8-core
 machine, and ended `73 passed, 0 failed`; the pesra sign-off was 5018 s of it, its planted
