@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := bias clockgen integrator sample_hold comparator
+CELLS := bias clockgen integrator sample_hold comparator ota
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists test convert clean

@@ -40,7 +40,12 @@ vtrim3_b trim3_b 0 {(1 - trim_b3) * vdd}
 * about 0.1 pF on sum and 50 fF on ramp, so the margin read here is slightly pessimistic.
 xdut vref vbase ramp sum phi1 phi1_b phi1e phi2 phi2e int_rst int_rst_b range range_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b avdd avdd avdd 0 integrator
-xota vbase sum out pb_tail pb_out avdd 0 ota
+xota vbase sum out pb_tail pb_out avdd 0 ota_probe
+
+* the probe's OTA from its schematic, a fixture, since the drawn core is one flat netlist
+.subckt ota_probe inp inn out pb_tail pb_out avdd avss
+.include $ROOT/build/netlist/ota.spice
+.ends ota_probe
 
 * probe: series voltage and shunt current injection
 vprobe ramp out dc 0 ac 1

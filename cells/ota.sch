@@ -9,8 +9,8 @@ T {tail 9 x 0.1 uA} 350 -470 0 0 0.2 0.2 {}
 T {pair 40 um2 each, gm/ID 25, offset} 120 -320 0 0 0.2 0.2 {}
 T {self-cascode mirror, low gm/ID for offset} 60 60 0 0 0.2 0.2 {}
 T {top 4/1 saturated, bottom 1.5/12 triode} 60 80 0 0 0.2 0.2 {}
-T {second stage 2.4 uA, gain at 0.2 V out} 640 60 0 0 0.2 0.2 {}
-T {load 24 x 0.1 uA, Vsd 0.23 V at 0.85 V out} 760 -470 0 0 0.2 0.2 {}
+T {second stage 3.6 uA for the phase margin with the drawn array's load} 640 60 0 0 0.2 0.2 {}
+T {load 36 x 0.1 uA, Vsd 0.23 V at 0.85 V out} 760 -470 0 0 0.2 0.2 {}
 T {Cc 0.59 pF, GBW 3 to 6 MHz} 600 -300 0 0 0.2 0.2 {}
 T {Rz 120k, zero near p2} 520 -210 0 0 0.2 0.2 {}
 C {ipin.sym} 60 -560 0 0 {name=p1 lab=inp}
@@ -106,8 +106,8 @@ C {lab_pin.sym} 440 30 0 1 {name=l27 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 440 0 0 1 {name=l28 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=ML
 l=2u
-w=48u
-ng=24
+w=72u
+ng=36
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -304,3 +304,17 @@ Held plate far below vcm drooped
 Hold bench stopped as a strobe ended
    The first droop runs stopped with "timestep too small" at 68 and 260 us, each as a strobe
    ended, at ngspice's default trtol of 7. The hold bench runs at trtol 1.
+
+Phase margin on the drawn core
+   With the extracted core the loop bench read 56.5 deg at fast_hot (schematic 62.6 deg), and
+   the ramp bench's settling 466 ns against 421 ns. The array's wiring loads the ramp and adds
+   347 fF from sum to ramp, which brings the second stage's pole down towards the unity-gain
+   frequency. With trim code 4 the ramp at fast_hot no longer settled within the bench's
+   window (481 ns), and step_ratio and settling gave no figure there in CI. The second stage
+   now runs at 3.6 uA rather than 2.4 uA (load 36 fingers of 2u/2u rather than 24), and the
+   loop bench reads 64.0 deg at fast_hot on the drawn core.
+
+Loop bench lost its OTA
+   The loop bench closes the loop through a second copy of the ``ota`` subcircuit, which the
+   drawn core, one flat netlist, no longer holds, so every run stopped with "unknown subckt".
+   The probe's OTA now comes from the OTA's own schematic netlist as a bench fixture.

@@ -181,7 +181,7 @@ proc active_rows {} {
         {XMTP3 pmos 2 0.13 1 {t3 ramp} trim3_b}
     }
     set load {
-        {XML pmos 2 2 24 {avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd} pb_out}
+        {XML pmos 2 2 36 {avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd ramp avdd} pb_out}
     }
     return [list $switches $mirror $pair $load]
 }

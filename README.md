@@ -195,7 +195,7 @@ array, and the active cell (OTA with its input pair interdigitated ABBA, the swi
 nulling resistor in ten rppd segments and the Miller capacitor) sits to its east. Any
 capacitance from a Cs unit's left plate to its right plate or to sum adds straight to that
 unit, so the left-plate switches and wires are kept more than 30 um from the right-plate ones.
-The core measures 44,331 um^2.
+The core measures 48,735 um^2.
 
 ![Drawn integrator core](doc/integrator_layout.png)
 
