@@ -25,34 +25,35 @@ step of the 0.25 V range (one unit), and a 4-bit trim word moves CF alone.
 
 ## Results
 
-Figures from `signoff run signoff/pesra.toml` as CI ran it on a clean clone of the commit
-that set trim code 7 (5637c09), on the schematic: xschem netlists with the kit's junction
-areas and estimated wire loads, no layout yet. Corners
-are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C); the mismatch rows use
-10 fixed seeds at tt. Nothing here comes from the model, which is not built yet.
+Figures on the drawn core: the converter benches simulate the integrator's extracted netlist
+with every other block from its schematic. "CI dae81f0" is the clean-clone `.ci/run` of that
+commit, read from its run folders while it ran (its whole-converter convert runs had not ended
+when this table was written); "sim dae81f0" is `signoff sim` of that commit in the working
+tree; "CI b43a799" is the clean-clone run of the commit before the OTA's second stage was
+raised to 3.6 uA. Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V,
+85 C); the mismatch rows use 10 fixed seeds at tt. Nothing here comes from the model, which is
+not built yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Failed conversions, 10 inputs at tt, two conversions back to back | 0 | 0 | every input | met on the schematic |
-| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | met on the schematic |
-| Offset after reference subtraction, 0.5 V range | -2 to 2 LSB | 0.012 LSB | fast_hot | met on the schematic |
-| Offset, mismatch run | -2 to 2 LSB | 0.042 LSB | tt sample 8 | met on the schematic |
-| Gain error, committed trim code 7 | -1.5 to 1.5 % FS | -0.416 % | fast_hot, 0.5 V range | met on the schematic |
-| Gain error before trim, code 8 | reported | +0.375 % and +0.381 % | tt, 0.25 and 0.5 V ranges | measured on the schematic |
-| Trim code chosen by the trim bench | reported | 7 | tt | measured on the schematic |
-| Step ratio of the two ranges | 1.98 to 2.02 | 2.0030 | fast_hot | met on the schematic |
-| Step ratio, mismatch run | 1.98 to 2.02 | 2.0098 | tt sample 2 | met on the schematic |
-| OTA DC gain, output 0.2 to 0.8 V | at least 50 dB | 68.8 dB | fast_hot | met on the schematic; the row asks for the extracted layout, pending |
-| Integrator loop phase margin, ramp and reset | at least 60 deg | 62.6 deg | fast_hot | met on the schematic |
-| Step settling to 1 % | at most 500 ns | 420.7 ns | fast_hot | met on the schematic |
-| Analog supply power, averaged over conversions | at most 12 uW | 5.79 uW | tt | met on the schematic |
-| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | measured on the schematic; the architecture's budget is 60 uV |
-| INL, model agreement, logic bench, reset test, flow | see the specification | | | not built yet |
+| Row | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| Failed conversions, 10 inputs at tt | 0 | 0 | every input, codes exact | CI b43a799 | met |
+| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | tt and slow_cold, both ranges | CI dae81f0 | met |
+| Offset after reference subtraction | -2 to 2 LSB | -0.024 LSB | slow_cold | CI dae81f0 | met |
+| Offset, mismatch run | -2 to 2 LSB | 0.086 LSB | tt sample 5 | CI dae81f0 | met |
+| Gain error, committed trim code 4 | -1.5 to 1.5 % FS | -0.376 % | slow_cold, 0.5 V range | CI dae81f0 | met |
+| Gain error before trim, code 8 | reported | +1.453 % and +1.468 % | tt, 0.25 and 0.5 V ranges | CI b43a799 | measured |
+| Trim code chosen by the trim bench | reported | 4 | tt | CI b43a799 | measured |
+| Step ratio of the two ranges | 1.98 to 2.02 | 2.0034 | fast_hot | CI dae81f0 | met |
+| Step settling to 1 % | at most 500 ns | 433.1 ns | slow_cold | CI dae81f0 | met |
+| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI dae81f0 | met, SIGNOFF PASS |
+| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.0 deg | fast_hot | sim dae81f0 | met |
+| Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI dae81f0 | met |
+| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI b43a799 | measured; the architecture's budget is 60 uV |
+| INL, model agreement, logic bench, reset test, flow | see the specification | | | | not built yet |
 
-In the same run the ten convert inputs at tt came out exact in both ranges (codes 5, 63, 64,
-127, 128, 191, 192 and 250 for inputs of as many LSB), and the comparator bench gave an offset
-of -0.08 to -0.11 mV, a decision in 10.5 to 13.8 ns and a kick of 8.4 to 11.3 mV on a
-floating 1 pF input.
+The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
+`signoff/integrator.toml`, and its planted layout fault (one via of the second Cs unit's top
+plate left out) is caught by LVS.
 
 Rows not yet met and parts not yet built are listed, with their reasons, in
 `signoff/pending`; every sign-off run prints them. `signoff` is a tool that this project
@@ -266,11 +267,13 @@ fractional codes within 0.004 LSB, in 20 % less time, but on this one input only
 benches stay on gear. The architecture's budget is 1 s a clock, so this is a miss
 (`cpu_per_clock` in `signoff/pending`).
 
-A clean clone's `.ci/run` with an empty HOME took 88 minutes (5284 s) on this 8-core
-machine, and ended `73 passed, 0 failed`; the pesra sign-off was 5018 s of it, its planted
-fault 249 s. The whole-converter runs set the time: ten convert runs of 430 to 530 clocks,
-six transfer and two trim runs of about 500 clocks, and thirteen offset runs of about 240
-clocks, at 2.3 to 2.5 s a clock. Ten convert runs on eight cores finish in two waves, so the
-last 25 minutes use two cores. CI thus misses its 30-minute aim and stays inside its
-120-minute limit on 8 cores; on fewer cores it would not. Longer sweeps have no make target
-yet: every row's bench runs in CI.
+A clean clone's `.ci/run` with an empty HOME took 75.5 minutes (4532 s) on this 8-core
+machine on b43a799, the first commit that simulates the drawn core; its pesra sign-off took
+4514 s. That run failed on two benches that the drawn core broke (the loop bench's probe OTA
+and the ramp's settling at fast_hot, see `doc/failures.rst`), which dae81f0 mends; the
+clean-clone run of dae81f0 had not ended when this was written. The whole-converter runs set
+the time: ten convert runs of 430 to 530 clocks, six transfer and two trim runs of about 500
+clocks, and thirteen offset runs of about 240 clocks, at 2.4 to 2.5 s a clock. Ten convert
+runs on eight cores finish in two waves, so the last 25 minutes use two cores. CI thus misses
+its 30-minute aim and stays inside its 120-minute limit on 8 cores; on fewer cores it would
+not. The crossings and design runs are make targets outside CI (see above).
