@@ -37,18 +37,19 @@ not built yet.
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
 | Failed conversions, 10 inputs at tt | 0 | 0 | every input, codes exact | CI b43a799 | met |
-| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | tt and slow_cold, both ranges | CI dae81f0 | met |
+| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI dae81f0 | met |
 | Offset after reference subtraction | -2 to 2 LSB | -0.024 LSB | slow_cold | CI dae81f0 | met |
 | Offset, mismatch run | -2 to 2 LSB | 0.086 LSB | tt sample 5 | CI dae81f0 | met |
-| Gain error, committed trim code 4 | -1.5 to 1.5 % FS | -0.376 % | slow_cold, 0.5 V range | CI dae81f0 | met |
-| Gain error before trim, code 8 | reported | +1.453 % and +1.468 % | tt, 0.25 and 0.5 V ranges | CI b43a799 | measured |
-| Trim code chosen by the trim bench | reported | 4 | tt | CI b43a799 | measured |
+| Gain error at trim code 4 | -1.5 to 1.5 % FS | -0.394 % | fast_hot, 0.5 V range | CI dae81f0 | met |
+| Gain error before trim, code 8 | reported | +1.360 % and +1.314 % | tt, 0.25 and 0.5 V ranges | CI dae81f0 | measured |
+| Trim code chosen by the trim bench | reported | 5 (committed) | tt | CI dae81f0 | measured |
 | Step ratio of the two ranges | 1.98 to 2.02 | 2.0034 | fast_hot | CI dae81f0 | met |
 | Step settling to 1 % | at most 500 ns | 433.1 ns | slow_cold | CI dae81f0 | met |
 | OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI dae81f0 | met, SIGNOFF PASS |
-| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.0 deg | fast_hot | sim dae81f0 | met |
+| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.0 deg | fast_hot | CI dae81f0 | met |
 | Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI dae81f0 | met |
-| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI b43a799 | measured; the architecture's budget is 60 uV |
+| Comparator offset, decision time, kick on 1 pF | reported | -0.10 mV, 13.8 ns, 11.3 mV | fast_hot, slow_cold, fast_hot | CI dae81f0 | measured |
+| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI dae81f0 | measured; the architecture's budget is 60 uV |
 | INL, model agreement, logic bench, reset test, flow | see the specification | | | | not built yet |
 
 The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
@@ -179,11 +180,13 @@ value.
 
 The `trim` bench runs one transfer in each range at the middle code 8 at the typical corner
 and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. On the
-drawn core it measured +1.45 % and +1.47 % at code 8 and chose 4 (`signoff sim
-signoff/pesra.toml trim --corner tt`, extracted integrator), which is committed in
-`spice/trim.spice`, and every other bench uses it unchanged. On the schematic the errors were
-+0.38 % and the code 7: the wiring of the drawn core raises the step by about 1 %, mostly
-through 0.2 to 0.4 fF from each Cs unit's left plate to its right plate and to sum.
+drawn core with the 3.6 uA second stage it measured +1.36 % and +1.31 % at code 8 and chose 5
+(CI dae81f0), which is committed in `spice/trim.spice`, and every other bench uses it
+unchanged. The gain errors in the results table were measured at code 4, which the same bench
+chose before the OTA's second stage was raised; code 5 moves them by about +0.39 %. On the
+schematic the errors were +0.38 % and the code 7: the wiring of the drawn core raises the step
+by about 1 %, mostly through 0.2 to 0.4 fF from each Cs unit's left plate to its right plate
+and to sum.
 
 ## Drawn core
 
