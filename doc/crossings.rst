@@ -79,7 +79,7 @@ by ``--at``.
 Every figure here comes from the schematic: xschem netlists with the kit's junction areas and
 estimated wire loads, and trim code 7. These runs were made before the integrator core was
 drawn. ``benches/crossings.toml`` now gives the integrator its drawn core and extracted
-netlist, as the sign-off does, so the next ``make crossings`` runs on it with trim code 4.
+netlist, as the sign-off does, so the next ``make crossings`` runs on it with the committed trim code.
 
 Findings
 --------

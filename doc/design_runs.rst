@@ -6,7 +6,7 @@ bench of its own, and ``make design-runs`` runs them all, at most two simulation
 and rewrites the table below. Every figure here comes from the schematic: xschem netlists
 with the kit's junction areas and estimated wire loads, and trim code 7. These runs were made
 before the integrator core was drawn; the next ``make design-runs`` runs on the drawn core
-with its extracted netlist and trim code 4.
+with its extracted netlist and the committed trim code.
 
 Settling after a full-scale conversion
 --------------------------------------

@@ -257,7 +257,7 @@ on this 8-core machine with four other simulations sharing it:
 | slow_cold | schematic | trap | 4 | 1e-5 | 952 s | 1.80 s |
 | fast_hot | schematic | trap | 4 | 1e-5 | 931 s | 1.76 s |
 
-The extracted rows ran at trim code 7, before code 4 was chosen on the drawn core; the code
+The extracted rows ran at trim code 7 with the 2.4 uA second stage, before the drawn core set the code; the code
 does not change the number of clocks. In the first 57 us of a tt run ngspice took 46,022
 accepted and 17,480 rejected time points, about 800 a clock, and spent 133 of its 143 s
 evaluating the devices. Most of the points fall within a few nanoseconds of the clock edges,
