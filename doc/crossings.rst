@@ -93,6 +93,13 @@ V range). The sample-and-hold settles after a full-scale kick to within 1 uV at 
 Four figures miss a budget of the architecture. None of them is a row of the specification,
 and the schematics are left as they are.
 
+After the core was drawn, the OTA's second stage went from 2.4 to 3.6 uA for the phase margin
+on the extracted core. The loop bench alone was then run again at the five crossings on the
+drawn core (``signoff sim benches/crossings.toml loop --corner CROSSING``): the phase margin
+is 64.2 deg or more, and the unity-gain frequency is 2.49 MHz at slow_hot and 2.44 MHz at
+fast_low, still short of 2.5 MHz, and 2.54 MHz or more at the other three. The table below
+is from the run before that change.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 14 18 46
