@@ -96,7 +96,7 @@ and the schematics are left as they are.
 After the core was drawn, the OTA's second stage went from 2.4 to 3.6 uA for the phase margin
 on the extracted core. The loop bench alone was then run again at the five crossings on the
 drawn core (``signoff sim benches/crossings.toml loop --corner CROSSING``): the phase margin
-is 64.2 deg or more, and the unity-gain frequency is 2.49 MHz at slow_hot and 2.44 MHz at
+is 64.1 deg or more, and the unity-gain frequency is 2.49 MHz at slow_hot and 2.44 MHz at
 fast_low, still short of 2.5 MHz, and 2.54 MHz or more at the other three. The table below
 is from the run before that change.
 
