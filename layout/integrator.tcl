@@ -775,9 +775,9 @@ set active_x [expr {$channel + $column * ([llength $westnets] - 1) + 1.6}]
 
 # Column order for the active cell at height shift, west to east, empty when there is none.
 # A net whose exit lies level with another net's pin takes a column west of it. Otherwise
-# the columns follow westnets. When strict, a left plate never lies beside a top plate or
-# sum, because that coupling adds to Cs.
-proc channel_order {westnets exits shift strict} {
+# the columns follow westnets. A left plate never lies beside a top plate or sum, because
+# that coupling adds to Cs.
+proc channel_order {westnets exits shift} {
     global active_pins
     set pending $westnets
     set order {}
@@ -803,8 +803,7 @@ proc channel_order {westnets exits shift strict} {
                 break
             }
         }
-        if {$next eq "" && $strict} { return {} }
-        if {$next eq ""} { set next [lindex $free 0] }
+        if {$next eq ""} { return {} }
         lappend order $next
         set pending [lsearch -all -inline -not -exact $pending $next]
     }
@@ -832,11 +831,9 @@ foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
 }
 set wanted [expr {round($wanted * 200.0) / 200.0}]
 set order {}
-foreach strict {1 0} {
-    for {set step 0} {$step < 2000 && ![llength $order]} {incr step} {
-        set active_y [expr {$wanted + 0.1 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-        if {$active_y >= -30.0} { set order [channel_order $westnets $exits $active_y $strict] }
-    }
+for {set step 0} {$step < 2000 && ![llength $order]} {incr step} {
+    set active_y [expr {$wanted + 0.1 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+    if {$active_y >= -30.0} { set order [channel_order $westnets $exits $active_y] }
 }
 if {![llength $order]} { error "no channel order for the active cell" }
 puts [format "integrator_active at (%.3f, %.3f), channel columns %s" $active_x $active_y $order]
