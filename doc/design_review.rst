@@ -209,8 +209,10 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
    * - C10
      - The planted fault made the ramp's operating point fail instead of missing its row.
      - serious
-     - The second Cs unit's sum switch driven by phi1e in place of phi2e, which simulates.
-     - ``signoff run`` catches it on ``step_ratio`` at every corner, run.
+     - The second Cs unit's sum switch driven by phi1e in place of phi2e, which simulates;
+       since the core is drawn, the patch moves the gate in the layout script too.
+     - ``signoff run`` catches it on ``step_ratio`` at every corner (0.28 to 1.10 on the
+       drawn core), run.
    * - C11
      - ``make convert`` printed no code, figures named no run, schematics were typed by Python.
      - minor

@@ -318,3 +318,11 @@ Loop bench lost its OTA
    The loop bench closes the loop through a second copy of the ``ota`` subcircuit, which the
    drawn core, one flat netlist, no longer holds, so every run stopped with "unknown subckt".
    The probe's OTA now comes from the OTA's own schematic netlist as a bench fixture.
+
+Planted phase slip met the drawn core
+   The planted fault ``cs2_phase_slip`` patched the integrator's schematic alone. Once the
+   converter benches simulate the extracted core, the sign-off compared the patched schematic
+   with the unpatched layout and refused the extraction ("port phi1e lacks 1 sg13_lv_nmos
+   gate"), so the fault gave no figure and CI failed. The patch now moves the gate of MSS2 to
+   phi1e in ``layout/integrator.tcl`` too, and its build redraws the core; on this machine it
+   fails ``step_ratio`` at all three corners (0.28 to 1.10).
