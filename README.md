@@ -26,30 +26,28 @@ step of the 0.25 V range (one unit), and a 4-bit trim word moves CF alone.
 ## Results
 
 Figures on the drawn core: the converter benches simulate the integrator's extracted netlist
-with every other block from its schematic. "CI dae81f0" is the clean-clone `.ci/run` of that
-commit, read from its run folders while it ran (its whole-converter convert runs had not ended
-when this table was written); "sim dae81f0" is `signoff sim` of that commit in the working
-tree; "CI b43a799" is the clean-clone run of the commit before the OTA's second stage was
-raised to 3.6 uA. Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V,
-85 C); the mismatch rows use 10 fixed seeds at tt. Nothing here comes from the model, which is
-not built yet.
+with every other block from its schematic. "CI 8a6ef6b" is the clean-clone `.ci/run` of that
+commit with an empty HOME, the last one made; the figures were read from its run folders.
+Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C); the mismatch
+rows use 10 fixed seeds at tt. Nothing here comes from the model, which is not built yet.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Failed conversions, 10 inputs at tt | 0 | 0 | every input, codes exact | CI b43a799 | met |
-| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI dae81f0 | met |
-| Offset after reference subtraction | -2 to 2 LSB | -0.024 LSB | slow_cold | CI dae81f0 | met |
-| Offset, mismatch run | -2 to 2 LSB | 0.086 LSB | tt sample 5 | CI dae81f0 | met |
-| Gain error at trim code 4 | -1.5 to 1.5 % FS | -0.394 % | fast_hot, 0.5 V range | CI dae81f0 | met |
-| Gain error before trim, code 8 | reported | +1.360 % and +1.314 % | tt, 0.25 and 0.5 V ranges | CI dae81f0 | measured |
-| Trim code chosen by the trim bench | reported | 5 (committed) | tt | CI dae81f0 | measured |
-| Step ratio of the two ranges | 1.98 to 2.02 | 2.0034 | fast_hot | CI dae81f0 | met |
-| Step settling to 1 % | at most 500 ns | 433.1 ns | slow_cold | CI dae81f0 | met |
-| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI dae81f0 | met, SIGNOFF PASS |
-| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.0 deg | fast_hot | CI dae81f0 | met |
-| Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI dae81f0 | met |
-| Comparator offset, decision time, kick on 1 pF | reported | -0.10 mV, 13.8 ns, 11.3 mV | fast_hot, slow_cold, fast_hot | CI dae81f0 | measured |
-| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI dae81f0 | measured; the architecture's budget is 60 uV |
+| Failed conversions, 10 inputs at tt | 0 | 0 | every input, codes exact | CI 8a6ef6b | met |
+| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI 8a6ef6b | met |
+| Offset after reference subtraction | -2 to 2 LSB | +0.050 LSB | fast_hot | CI 8a6ef6b | met |
+| Offset, mismatch run | -2 to 2 LSB | +0.119 LSB | tt sample 5 | CI 8a6ef6b | met |
+| Gain error at trim code 5 | -1.5 to 1.5 % FS | +0.180 % | tt, 0.25 V range | CI 8a6ef6b | met |
+| Gain error before trim, code 8 | reported | +1.360 % and +1.314 % | tt, 0.25 and 0.5 V ranges | CI 8a6ef6b | measured |
+| Trim code chosen by the trim bench | reported | 5 (committed) | tt | CI 8a6ef6b | measured |
+| Step ratio of the two ranges | 1.98 to 2.02 | 2.0034 | fast_hot | CI 8a6ef6b | met |
+| Step ratio, mismatch run | 1.98 to 2.02 | 1.9937 | tt sample 9 | CI 8a6ef6b | met |
+| Step settling to 1 % | at most 500 ns | 431.9 ns | slow_cold | CI 8a6ef6b | met |
+| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI 8a6ef6b | met, SIGNOFF PASS |
+| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.2 deg | fast_hot | CI 8a6ef6b | met |
+| Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI 8a6ef6b | met |
+| Comparator offset, decision time, kick on 1 pF | reported | -0.11 mV, 13.8 ns, 11.3 mV | tt, slow_cold, fast_hot | CI 8a6ef6b | measured |
+| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI 8a6ef6b | measured; the architecture's budget is 60 uV |
 | INL, model agreement, logic bench, reset test, flow | see the specification | | | | not built yet |
 
 The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
@@ -181,9 +179,8 @@ value.
 The `trim` bench runs one transfer in each range at the middle code 8 at the typical corner
 and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. On the
 drawn core with the 3.6 uA second stage it measured +1.36 % and +1.31 % at code 8 and chose 5
-(CI dae81f0), which is committed in `spice/trim.spice`, and every other bench uses it
-unchanged. The gain errors in the results table were measured at code 4, which the same bench
-chose before the OTA's second stage was raised; code 5 moves them by about +0.39 %. On the
+(CI dae81f0, again in CI 8a6ef6b), which is committed in `spice/trim.spice`, and every other
+bench uses it unchanged; at code 5 the gain errors are -0.04 to +0.18 % (CI 8a6ef6b). On the
 schematic the errors were +0.38 % and the code 7: the wiring of the drawn core raises the step
 by about 1 %, mostly through 0.2 to 0.4 fF from each Cs unit's left plate to its right plate
 and to sum.
@@ -270,13 +267,12 @@ fractional codes within 0.004 LSB, in 20 % less time, but on this one input only
 benches stay on gear. The architecture's budget is 1 s a clock, so this is a miss
 (`cpu_per_clock` in `signoff/pending`).
 
-A clean clone's `.ci/run` with an empty HOME took 75.5 minutes (4532 s) on this 8-core
-machine on b43a799, the first commit that simulates the drawn core; its pesra sign-off took
-4514 s. That run failed on two benches that the drawn core broke (the loop bench's probe OTA
-and the ramp's settling at fast_hot, see `doc/failures.rst`), which dae81f0 mends; the
-clean-clone run of dae81f0 had not ended when this was written. The whole-converter runs set
-the time: ten convert runs of 430 to 530 clocks, six transfer and two trim runs of about 500
-clocks, and thirteen offset runs of about 240 clocks, at 2.4 to 2.5 s a clock. Ten convert
-runs on eight cores finish in two waves, so the last 25 minutes use two cores. CI thus misses
-its 30-minute aim and stays inside its 120-minute limit on 8 cores; on fewer cores it would
-not. The crossings and design runs are make targets outside CI (see above).
+A clean clone's `.ci/run` with an empty HOME took 96.4 minutes (5784 s) on this 8-core
+machine on 8a6ef6b, with nothing else running, and ended "105 passed, 0 failed"; its pesra
+sign-off's spec took 5517 s. The whole-converter runs set the time: thirteen offset runs of
+about 240 clocks (540 to 740 s each), six transfer runs and the trim bench's two of about 500
+clocks (1480 to 1850 s), and ten convert runs of 430 to 530 clocks (1090 to 1440 s), all
+slowed by sharing the machine's eight cores. The sign-off starts the convert runs last, 50
+minutes in, and ten of them on eight cores finish in two waves, so the last 20 minutes use
+two cores. CI thus misses its 30-minute aim and stays inside its 120-minute limit on 8 cores;
+on fewer cores it would not. The crossings and design runs are make targets outside CI (see above).
