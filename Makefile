@@ -23,6 +23,8 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sc
 -include rtl/rtl.mk
 -include scripts/runs.mk
 -include layout/layout.mk
+-include model/model.mk
+-include flow/flow.mk
 
 # Tcl measurement tests and the logic's directed test; build/tests/summary holds "passed failed"
 test:

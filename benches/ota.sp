@@ -54,6 +54,7 @@ foreach t 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.18 0.85
   op
   let error = abs(v(ramp) - $t)
   let vos = 1000 * (v(sum) - v(vbase))
+  let supply = -1e6 * i(vavdd) * v(avdd)
   ac lin 1 1 1
   let gain = db(v(ramp) / (v(vbase) - v(sum)))
   if op1.error > 1m
@@ -73,7 +74,8 @@ foreach t 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.18 0.85
     end
     if $t = 0.5
       let offset_mv = op1.vos
-      print offset_mv
+      let bias_ota_uw = op1.supply
+      print offset_mv bias_ota_uw
     end
   end
   destroy all

@@ -117,6 +117,11 @@ let inn_strobe_mv = 1000 * abs(inn_strobe - inn_settled)
 meas tran phi1_rise when v(phi1) = $&half rise=1 from=137.9u to=138.2u
 let strobe_delay_ns = 1e9 * (strobe - phi1_rise)
 print vbase_strobe_mv inn_strobe_mv strobe_delay_ns
+
+* share of step 62 that the strobe after it still misses, against vbase as the comparator sees it
+meas tran ramp_strobe find v(ramp) at=$&strobe
+let step_residue = ((ramp_before - vbase_settled) - (ramp_strobe - vbase_strobe)) / (ramp_final - ramp_before)
+print step_residue
 .endc
 
 .end

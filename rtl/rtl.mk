@@ -1,4 +1,4 @@
-# Control logic: the Verilator library for d_cosim and the directed Icarus test
+# Control logic: the Verilator library for d_cosim, the directed Icarus test, the logic bench and the reset test
 
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 LOGIC_SOURCES := rtl/pesra_ctrl.sv rtl/pesra_ctrl_cosim.sv
@@ -38,3 +38,35 @@ test-logic:
 	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/pesra_ctrl_tb.vvp tests/logic/pesra_ctrl_tb.sv rtl/pesra_ctrl.sv
 	vvp -n $(LOGIC_DIR)/pesra_ctrl_tb.vvp +cases=tests/cases/logic_conversions.txt | tee $(LOGIC_DIR)/test.log
 	@tail -n 1 $(LOGIC_DIR)/test.log | grep -q '^logic: [0-9]* passed, 0 failed$$'
+
+# Logic bench around the real-number model, and the reset test of the logic alone.
+# Each prints its one figure on stdout and its failed checks on stderr, and fails when it
+# cannot be built or ends without the figure.
+LOGIC_BENCH_DIR := build/logic_bench
+LOGIC_BENCH_MODEL := model/pesra_model.sv
+
+.PHONY: logic-bench logic-reset
+
+logic-bench:
+	@mkdir -p $(LOGIC_BENCH_DIR)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BENCH_DIR)/pesra_ctrl_tb.vvp \
+	    rtl/tb/pesra_ctrl_tb.sv $(LOGIC_BENCH_MODEL) rtl/pesra_ctrl.sv > $(LOGIC_BENCH_DIR)/compile.log 2>&1 \
+	    || { cat $(LOGIC_BENCH_DIR)/compile.log >&2; echo "the logic bench does not compile" >&2; exit 1; }
+	@vvp -n $(LOGIC_BENCH_DIR)/pesra_ctrl_tb.vvp > $(LOGIC_BENCH_DIR)/bench.log 2> $(LOGIC_BENCH_DIR)/failed.log \
+	    || { cat $(LOGIC_BENCH_DIR)/bench.log $(LOGIC_BENCH_DIR)/failed.log >&2; echo "the logic bench stopped" >&2; exit 1; }
+	@cat $(LOGIC_BENCH_DIR)/failed.log >&2
+	@test "$$(grep -c '^failures = [0-9][0-9]*$$' $(LOGIC_BENCH_DIR)/bench.log)" = 1 \
+	    || { cat $(LOGIC_BENCH_DIR)/bench.log >&2; echo "the logic bench ended without its summary" >&2; exit 1; }
+	@grep '^failures = ' $(LOGIC_BENCH_DIR)/bench.log
+
+logic-reset:
+	@mkdir -p $(LOGIC_BENCH_DIR)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_BENCH_DIR)/pesra_ctrl_reset_tb.vvp \
+	    rtl/tb/pesra_ctrl_reset_tb.sv rtl/pesra_ctrl.sv > $(LOGIC_BENCH_DIR)/reset_compile.log 2>&1 \
+	    || { cat $(LOGIC_BENCH_DIR)/reset_compile.log >&2; echo "the reset test does not compile" >&2; exit 1; }
+	@vvp -n $(LOGIC_BENCH_DIR)/pesra_ctrl_reset_tb.vvp > $(LOGIC_BENCH_DIR)/reset.log 2> $(LOGIC_BENCH_DIR)/reset_unknown.log \
+	    || { cat $(LOGIC_BENCH_DIR)/reset.log $(LOGIC_BENCH_DIR)/reset_unknown.log >&2; echo "the reset test stopped" >&2; exit 1; }
+	@cat $(LOGIC_BENCH_DIR)/reset_unknown.log >&2
+	@test "$$(grep -c '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_BENCH_DIR)/reset.log)" = 1 \
+	    || { cat $(LOGIC_BENCH_DIR)/reset.log >&2; echo "the reset test ended without its summary" >&2; exit 1; }
+	@grep '^unknown_outputs = ' $(LOGIC_BENCH_DIR)/reset.log

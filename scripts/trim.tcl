@@ -6,6 +6,7 @@
 # mean at 0.39 % a code.
 
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
+source [file join [file dirname [file normalize [info script]]] decks.tcl]
 
 namespace eval trim {
     variable middle 8
@@ -23,64 +24,30 @@ proc trim::code {mean} {
     return [expr {min(max($code, 0), 15)}]
 }
 
-# A project file with $ROOT filled in and the project's own includes read
-# in, as signoff does for a deck; the kit's model files stay as includes.
-proc trim::flat {root path} {
-    set stream [open $path r]
-    set text [string map [list {$ROOT} $root] [read $stream]]
-    close $stream
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name] && ![string match */libs.tech/* $name]} {
-            if {[file pathtype $name] ne "absolute"} {
-                set name [file join [file dirname $path] $name]
-            }
-            lappend lines {*}[split [flat $root $name] \n]
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
 # The transfer deck for one range, with the trim bits of the middle code
 # and the range set last, so that they win.
 proc trim::deck {root header netlist fullscale} {
     variable middle
-    set body [lrange [split [flat $root [file join $root benches transfer.sp]] \n] 1 end]
-    set lines [list "* trim transfer, $fullscale V range" ".include \"$header\"" ".include \"$netlist\"" {*}$body]
-    lappend lines ".param fullscale=$fullscale"
+    set params [list fullscale $fullscale]
     foreach bit {0 1 2 3} {
-        lappend lines ".param trim_b$bit=[expr {($middle >> $bit) & 1}]"
+        lappend params trim_b$bit [expr {($middle >> $bit) & 1}]
     }
-    lappend lines .end
-    return [join $lines \n]
+    return [decks::deck $root $header $netlist transfer.sp "trim transfer, $fullscale V range" $params]
 }
 
 proc trim::run {root header netlist folder} {
     set runs {}
     foreach {name fullscale} {025 0.25 050 0.5} {
-        set place [file join $folder $name]
-        file mkdir $place
-        set stream [open [file join $place deck.sp] w]
-        puts $stream [deck $root $header $netlist $fullscale]
-        close $stream
-        lappend runs $name [open "|sh -c {cd $place && exec ngspice -b deck.sp > run.log 2>&1}" r]
+        lappend runs [file join $folder $name] [deck $root $header $netlist $fullscale]
     }
+    set failed [decks::run $runs]
 
     set errors 0
     set results {}
-    foreach {name pipe} $runs {
-        if {[catch {close $pipe} message]} {
-            puts stderr "ngspice failed in range $name: $message"
-            incr errors
-            continue
-        }
+    foreach {name fullscale} {025 0.25 050 0.5} {
         set place [file join $folder $name]
-        set log [read [set input [open [file join $place run.log] r]]]
-        close $input
-        if {[regexp -line {^\s*((Error|ERROR)\b.*|.*Timestep too small.*)$} $log -> line]} {
-            puts stderr "ngspice failed in range $name: $line"
+        if {[dict exists $failed $place]} {
+            puts stderr "ngspice failed in range $name: [dict get $failed $place]"
             incr errors
             continue
         }

@@ -1,0 +1,6 @@
+# Control logic through the OpenROAD flow, in build/flow
+
+.PHONY: flow
+
+flow:
+	tclsh flow/run.tcl

@@ -1,0 +1,73 @@
+# Decks of the command benches, written from the project's benches and run side by side
+
+namespace eval decks {}
+
+# A project file with $ROOT filled in and the project's own includes read
+# in, as signoff does for a deck; the kit's model files stay as includes.
+proc decks::flat {root path} {
+    set stream [open $path r]
+    set text [string map [list {$ROOT} $root] [read $stream]]
+    close $stream
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name] && ![string match */libs.tech/* $name]} {
+            # a relative name is the including file's neighbour, or else the project's
+            if {[file pathtype $name] ne "absolute"} {
+                set beside [file join [file dirname $path] $name]
+                set name [expr {[file exists $beside] ? $beside : [file join $root $name]}]
+            }
+            lappend lines {*}[split [flat $root $name] \n]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# A bench deck on the corner's models and netlist, with .param lines set
+# last, so that they win
+proc decks::deck {root header netlist bench title {params {}}} {
+    set body [lrange [split [flat $root [file join $root benches $bench]] \n] 1 end]
+    set lines [list "* $title" ".include \"$header\"" ".include \"$netlist\"" {*}$body]
+    foreach {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines .end
+    return [join $lines \n]
+}
+
+# Runs each {folder text} deck in its folder, all at once, one ngspice each.
+# Returns the folders whose run failed, with the reason.
+proc decks::run {decks} {
+    set pipes {}
+    foreach {place text} $decks {
+        file mkdir $place
+        set stream [open [file join $place deck.sp] w]
+        puts $stream $text
+        close $stream
+        lappend pipes $place [start $place]
+    }
+    return [wait $pipes]
+}
+
+proc decks::start {place} {
+    return [open "|sh -c {cd '$place' && exec ngspice -b deck.sp > run.log 2>&1}" r]
+}
+
+# Waits for each {folder pipe} run, and returns the failed ones with the reason
+proc decks::wait {pipes} {
+    set failed {}
+    foreach {place pipe} $pipes {
+        if {[catch {close $pipe} message]} {
+            lappend failed $place "ngspice stopped: $message"
+            continue
+        }
+        set stream [open [file join $place run.log] r]
+        set log [read $stream]
+        close $stream
+        if {[regexp -line {^\s*((Error|ERROR)\b.*|.*Timestep too small.*)$} $log -> line]} {
+            lappend failed $place [string trim $line]
+        }
+    }
+    return $failed
+}

@@ -1,0 +1,68 @@
+# Tests of the model's parameters and of the agreement figure
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts agreement.tcl]
+
+proc cases {name} {
+    global root
+    return [file join $root tests cases $name]
+}
+
+proc parameters {ota} {
+    global root
+    return [split [model::parameters $root [cases $ota] [cases model_ramp.log] [cases model_comparator.log]] \n]
+}
+
+test model-steps {steps, residue and offset are taken in volts} -body {
+    lrange [parameters model_ota.log] 3 6
+} -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {residue 2.132250e-01} {comparator_offset -1.050500e-04}}
+
+test model-gain-order {the gain table rises in output, with both edge points in place} -body {
+    set table [lsearch -all -inline [parameters model_ota.log] {ota_gain *}]
+    list [llength $table] [lindex $table 0] [lindex $table 7] [lindex $table end]
+} -result {9 {ota_gain 0.180 77.1760} {ota_gain 0.800 62.2420} {ota_gain 0.850 58.0960}}
+
+test model-trim {the trim code is read from the committed bits} -body {
+    regexp {trim_code (\d+)} [join [parameters model_ota.log] \n] -> code
+    expr {$code == [model::trim_code $root]}
+} -result 1
+
+test model-servo {a missed servo point stops the bench} -body {
+    set path [makeFile "dc_gain_db = 80\nservo missed ramp = 0.3\n" ota_missed.log]
+    model::parameters $root $path [cases model_ramp.log] [cases model_comparator.log]
+} -returnCodes error -match glob -result {ota: servo missed ramp = 0.3}
+
+test model-short-sweep {a sweep with a point missing stops the bench} -body {
+    set path [makeFile "dc_gain_db = 80\ndc_gain_db = 81\n" ota_short.log]
+    model::parameters $root $path [cases model_ramp.log] [cases model_comparator.log]
+} -returnCodes error -result {ota: 2 gains printed, not 9}
+
+test model-missing-figure {a block log without its figure stops the bench} -body {
+    set path [makeFile "step_025_mv = 0.97\n" ramp_short.log]
+    model::parameters $root [cases model_ota.log] $path [cases model_comparator.log]
+} -returnCodes error -result {the block run printed 0 values of step_050_mv, not one}
+
+test model-range {only the two full scales have a range} -body {
+    list [model::range_of 0.25] [model::range_of 0.5] [catch {model::range_of 0.3}]
+} -result {0 1 1}
+
+test model-read-check {a model that read no gain points is caught} -body {
+    set params [makeFile "step_025 9.7e-04\nstep_050 1.9e-03\nota_gain 0.2 80\nota_gain 0.8 85" read.params]
+    list [catch {model::check_read "read 2 9.700000000e-04" $params 0}] \
+        [catch {model::check_read "read 0 9.700000000e-04" $params 0}] \
+        [catch {model::check_read "read 2 1.953125000e-03" $params 1}] \
+        [catch {model::check_read "transition 1 0.25" $params 0}]
+} -result {0 1 1 1}
+
+test agreement-model-above {a model two codes above the transistors reads +2} -body {
+    agreement::difference 130 128
+} -result 2
+
+test agreement-model-below {a model two codes below the transistors reads +2 as well} -body {
+    agreement::difference 126 128
+} -result 2
+
+cleanupTests
