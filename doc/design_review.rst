@@ -67,7 +67,9 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - serious
      - The model takes each range's measured mean step at the committed trim code from the
        block simulation at its corner.
-     - ``model_agreement`` at every corner; not run yet (model pending).
+     - ``model_agreement`` at every corner, run: the code differs by at most 1 LSB, and the
+       model reads 0.02 to 0.26 LSB above the transistors at tt and slow_cold and about 0.7 LSB
+       above at fast_hot, where the held plate droops and the model has no droop.
    * - R7
      - The specification asks for a script of our own that measures LU.b and the wide-metal
        spacing rules.
@@ -130,7 +132,8 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - serious
      - ``agreement.code_diff_lsb`` is the magnitude of the difference, and its measurement is
        tested with the model above and below the transistors.
-     - Not run yet: the agreement bench is pending, and its pending row carries the rule.
+     - ``tests/model.test`` (a model two codes above and two below the transistors both read
+       2), run by ``make test``; the ``agreement`` bench in CI, run.
    * - C1
      - The first comparator's self-timed reset flipped comp to 1 with its input 6 to 12 mV
        negative, so no conversion ended valid, and the converter stalled in that window.
@@ -230,3 +233,19 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
        against 0.6 mV, which misses (``sh_droop_fast_hot`` in ``signoff/pending``). The first
        five strobes move it by the leak alone, so no level-dependent pedestal is left at
        reltol 1e-5.
+   * - C13
+     - Icarus took no case statement on strings, so the model ran on its nominal parameters
+       while reporting nothing wrong to the bench.
+     - serious
+     - The parameter reader uses an if chain, and the model prints how many gain points and
+       which step it read, which the bench compares with the parameter file.
+     - ``tests/model.test`` (a model that read no gain points, or the other range's step, stops
+       the bench), run by ``make test``; the ``model`` bench in CI, run.
+   * - C14
+     - The logic's own bench must fail a counter whose enable acts one clock late, which leaves
+       every in-window code unchanged because both ramps lose the same step.
+     - serious
+     - ``rtl/tb/pesra_ctrl_tb.sv`` checks every reference window edge half a step inside and
+       outside, in both ranges, against counts predicted from the input voltages.
+     - Planted fault ``ctrl_enable_late`` of the sign-off configuration: 8 failures of
+       ``logic_bench`` in a patched copy (``signoff sim``), run.

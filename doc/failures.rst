@@ -326,3 +326,20 @@ Planted phase slip met the drawn core
    gate"), so the fault gave no figure and CI failed. The patch now moves the gate of MSS2 to
    phi1e in ``layout/integrator.tcl`` too, and its build redraws the core; on this machine it
    fails ``step_ratio`` at all three corners (0.28 to 1.10).
+
+Model
+-----
+
+Model ran on its nominal parameters
+   The first model read its parameter file with a case statement on strings. Icarus printed
+   an operand width error for each line and went on with the nominal design, so the bench got
+   codes from a model that had read nothing. The reader is now an if chain, and the model
+   prints the number of gain points and the step it read, which the bench checks against the
+   file.
+
+A warning read as a failed run
+   The agreement bench's log check took "Warning: singular matrix" from the operating point's
+   gmin stepping at fast_hot as a failed simulation, and dropped a transistor conversion that
+   had finished. The check now takes only errors and "timestep too small", as the trim bench
+   did.
+

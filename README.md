@@ -29,7 +29,9 @@ Figures on the drawn core: the converter benches simulate the integrator's extra
 with every other block from its schematic. "CI 8a6ef6b" is the clean-clone `.ci/run` of that
 commit with an empty HOME, the last one made; the figures were read from its run folders.
 Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C); the mismatch
-rows use 10 fixed seeds at tt. Nothing here comes from the model, which is not built yet.
+rows use 10 fixed seeds at tt. The INL comes from the real-number model, with its parameters
+from block simulations at the same corner. The datasheet, `doc/datasheet.rst`, gives the
+design, ports, timing, trim procedure, area, power and plots.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -48,7 +50,12 @@ rows use 10 fixed seeds at tt. Nothing here comes from the model, which is not b
 | Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI 8a6ef6b | met |
 | Comparator offset, decision time, kick on 1 pF | reported | -0.11 mV, 13.8 ns, 11.3 mV | tt, slow_cold, fast_hot | CI 8a6ef6b | measured |
 | Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI 8a6ef6b | measured; the architecture's budget is 60 uV |
-| INL, model agreement, logic bench, reset test, flow | see the specification | | | | not built yet |
+| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | 0.0011 LSB | fast_hot, 0.25 V range | `make plots` on 8b7a5e8 | met |
+| Mid-scale code, model against transistors | -2 to 2 LSB | 1 LSB | tt 0.5 V range, slow_cold, fast_hot | agreement bench on 8b7a5e8 | met |
+| Failed checks of the logic bench around the model | 0 | 0 | RTL | `make logic-bench` on 8b7a5e8 | met |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus | `make logic-reset` on 8b7a5e8 | met |
+| Route violations of the logic in OpenROAD | 0 | 0 | | `make flow` on 8b7a5e8 | met |
+| Worst setup and hold slack, 5 % derate | at least 0 ns | 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast | | `make flow` on 8b7a5e8 | met |
 
 The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
 `signoff/integrator.toml`, and its planted layout fault (one via of the second Cs unit's top
@@ -82,7 +89,9 @@ configuration in `signoff/` and then `make test`, and ends with a line `N passed
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | xschem | netlists of the leaf cells |
 | Verilator, with ngspice's `vlnggen` | the control logic inside ngspice |
-| Icarus Verilog | the logic's directed test |
+| Icarus Verilog | the logic's directed test, the logic bench, the reset test and the model |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the control logic placed, routed and timed |
+| gnuplot (Debian's `gnuplot-nox`) | the datasheet's plots (`make plots`), outside CI |
 | Tcl 8.6 with tcltest, GNU make | measurements, tests and builds |
 | Magic | the drawn integrator core and its extraction |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, xschem symbols, Magic generators |
@@ -157,13 +166,15 @@ Every enable and its complement come from `pesra_ctrl`, each pair from one flop 
 | `spice/pesra.spice` | analog top, hand-written |
 | `spice/pesra_logic.spice` | the control logic in ngspice through d_cosim |
 | `spice/trim.spice` | the committed trim code |
-| `rtl/` | `pesra_ctrl` in SystemVerilog and its cosim wrapper |
+| `rtl/` | `pesra_ctrl` in SystemVerilog, its cosim wrapper, and in `rtl/tb/` the logic bench and the reset test |
+| `model/` | the real-number model `pesra_model.sv` and its transition-level bench |
+| `flow/` | the OpenROAD flow of the control logic: configuration, constraints and `run.tcl` |
 | `benches/` | ngspice decks, one a row's bench |
-| `scripts/` | Tcl measurements (codes, fractional codes, offset, gain, staircase INL) and the trim bench |
-| `tests/` | tcltest tests, the logic's directed test, the planted fault, and their cases in `tests/cases/` |
+| `scripts/` | Tcl measurements (codes, fractional codes, offset, gain, staircase INL), the trim, model and agreement benches, and the datasheet's plots |
+| `tests/` | tcltest tests, the logic's directed test, the planted faults, and their cases in `tests/cases/` |
 | `layout/` | Magic scripts of the drawn integrator core, its simulated netlist and its picture |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, design failures, crossing corners and design runs |
+| `doc/` | datasheet, design review table, design failures, crossing corners and design runs |
 
 ### Measurement
 
