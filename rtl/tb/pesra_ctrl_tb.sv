@@ -183,26 +183,17 @@ module pesra_ctrl_tb;
         return $sformatf("%s %s %0d", phase_name(item.phase), half, item.clocks);
     endfunction
 
-    function automatic string describe_trace();
+    function automatic string describe(input bit expected);
         string text;
+        int count;
 
         text = "";
-        foreach (trace[i]) begin
+        count = expected ? expected_trace.size() : trace.size();
+        for (int i = 0; i < count; i++) begin
             if (i > 0) text = {text, ", "};
-            text = {text, describe_segment(trace[i])};
+            text = {text, describe_segment(expected ? expected_trace[i] : trace[i])};
         end
-        if (trace.size() == 0) text = "nothing";
-        return text;
-    endfunction
-
-    function automatic string describe_expected();
-        string text;
-
-        text = "";
-        foreach (expected_trace[i]) begin
-            if (i > 0) text = {text, ", "};
-            text = {text, describe_segment(expected_trace[i])};
-        end
+        if (count == 0) text = "nothing";
         return text;
     endfunction
 
@@ -329,7 +320,7 @@ module pesra_ctrl_tb;
 
         // sequence and result
         if (!traces_agree())
-            fail($sformatf("sequence %s; expected %s", describe_trace(), describe_expected()));
+            fail($sformatf("sequence %s; expected %s", describe(1'b0), describe(1'b1)));
         if (reference_ok) begin
             if (valid !== 1'b1 || error !== 1'b0)
                 fail($sformatf("valid %b error %b, expected a valid code", valid, error));
