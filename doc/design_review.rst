@@ -249,3 +249,13 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
        outside, in both ranges, against counts predicted from the input voltages.
      - Planted fault ``ctrl_enable_late`` of the sign-off configuration: 8 failures of
        ``logic_bench`` in a patched copy (``signoff sim``), run.
+   * - C15
+     - A circuit fault must move a figure of the model, and the OTA's gain against its output is
+       one of the model's inputs.
+     - serious
+     - Planted fault ``ota_m4a_diode``: M4A's gate on its own drain n1 in the schematic and the
+       drawn core alike, which lowers the OTA's gain by 24 to 28 dB over the whole swing.
+     - ``signoff sim`` of the ota bench on the patched and extracted core, run: 47.7 dB at
+       0.2 V at fast_hot, so ``ota_gain`` misses there (51.7 to 58.1 dB at tt); a fault of the
+       sign-off configuration.
+

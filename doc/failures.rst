@@ -343,3 +343,29 @@ A warning read as a failed run
    had finished. The check now takes only errors and "timestep too small", as the trim bench
    did.
 
+Planted OTA slips that stayed above 50 dB
+   Of about fifteen single slips tried in the OTA's schematic, most either raised the gain,
+   kept it near a flat 52 dB at fast_hot, or threw the servo of the ota bench off at every
+   output, and swapping pb_tail and pb_out changed nothing because both are copies of one gate.
+   The slip kept as the planted fault ties M4A's gate to its own drain n1: the first stage
+   loses its gain, the OTA falls by 24 to 28 dB over the whole swing, and ota_gain misses at
+   fast_hot (47.7 dB at 0.2 V). No slip was found that lowers the gain mainly near 0.8 V.
+
+Simulation time
+---------------
+
+Most time points came from a charge tolerance floor
+   At reltol 1e-5 the default chgtol of 1e-14 sets the truncation tolerance on every node that
+   holds less than 10 fC, which is nearly every node of the clock generator and the comparator.
+   A tt convert run took about 800 time points a clock, 200 at the rising edge, 300 at the
+   falling edge and 240 at the strobe. The trapezoidal method, or chgtol 3e-14 on gear, each cut
+   the Newton iterations by about 21 % with the same codes and fractional codes within
+   0.003 LSB. The converter benches now run on trap.
+
+Converter stalled with a looser charge tolerance
+   Convert runs with chgtol 1e-13 (gear or trap), and trap with chgtol 3e-14, stopped with
+   "timestep too small" 114 to 118 ns after a clock edge, as the strobe ended. With the logic
+   replaced by PWL sources it stalled at the same point, and a larger Newton iteration limit did
+   not help, so neither the XSPICE bridges nor the iteration limit is the cause. The cause is not
+   found. chgtol stays at its default on trap.
+

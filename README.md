@@ -274,9 +274,23 @@ forces steps of picoseconds. At xtrtol 1 an earlier tt run gave the same codes a
 codes within 0.0007 LSB of a run at 4. At xtrtol 10 a clock cost about 1.8 s, but the
 converter stopped with "timestep too small" as a strobe ended, at tt and at slow_cold
 (`doc/failures.rst`). The trapezoidal method gave the same codes as gear at every corner, with
-fractional codes within 0.004 LSB, in 20 % less time, but on this one input only, so the
-benches stay on gear. The architecture's budget is 1 s a clock, so this is a miss
-(`cpu_per_clock` in `signoff/pending`).
+fractional codes within 0.004 LSB, in 20 % less time.
+
+Most of those points come from a tolerance floor. At reltol 1e-5 the default chgtol of 1e-14
+sets the truncation tolerance on every node that holds less than 10 fC, which is nearly every
+node of the clock generator and the comparator. Two whole convert runs at tt, each beside its
+gear twin on the shared machine (ngspice user time, `build/h3/full` on 117288a):
+
+| Inputs | Clocks | gear | trap | chgtol 3e-14 on gear |
+|---|---|---|---|---|
+| 250 and 5 LSB, 0.5 V range | 428 | 955 s, 2.23 s a clock | 742 s, 1.73 s a clock | 753 s, 1.76 s a clock |
+| 127 and 128 LSB, 0.25 V range | 530 | 1163 s, 2.19 s a clock | 910 s, 1.72 s a clock | 909 s, 1.72 s a clock |
+
+Every one of them gave the same codes, with fractional codes within 0.0027 LSB of gear's. The
+converter benches therefore run on trap (`benches/converter.spice`), and the other benches stay
+on gear. chgtol 1e-13, and trap with any chgtol above its default, stopped the converter with
+"timestep too small" as a strobe ended (`doc/failures.rst`). The architecture's budget is 1 s
+a clock, so this is still a miss (`cpu_per_clock` in `signoff/pending`).
 
 A clean clone's `.ci/run` with an empty HOME took 96.4 minutes (5784 s) on this 8-core
 machine on 8a6ef6b, with nothing else running, and ended "105 passed, 0 failed"; its pesra
