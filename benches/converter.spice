@@ -58,9 +58,9 @@ xdut vin_pin vrefs_pin vref vbase ibias clk sh_top_b sel_vin sel_vin_b sel_vrefs
 * the logic's input pin on comp
 ccomp_load comp 0 2f
 
-* Each deck sets its own reltol. trap takes about a fifth off gear's time points here with the
-* same codes; a chgtol above its default on trap stops the run as a strobe ends.
-.options vntol=1e-6 method=trap
+* Each deck sets its own reltol. trap took a fifth off the time points, but stopped with
+* "timestep too small" in five of 37 runs of the sign-off, so the converter stays on gear.
+.options vntol=1e-6 method=gear
 
 * saved vectors: what the figures are read from
 .save v(clk) v(comp_en) v(comp) v(busy) v(valid) v(error) v(range_q) v(int_rst) v(ramp_en) v(vin) v(vrefs) v(avdd)
