@@ -158,8 +158,11 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case passi
 fast_hot (ff, 1.32 V, 85 C, best-case passives). Mismatch rows take 10 fixed seeds at tt.
 "Extracted" means the whole converter on transistors with the drawn integrator core taken
 from its extraction and the other blocks from their schematics. "Model" means the real-number
-model with its parameters from block simulations at the same corner. Each figure is the worst
-over the corners and both ranges unless the row says otherwise.
+model with its parameters from block simulations at the same corner. "CI 8a6ef6b" and
+"CI 8571ef4" are clean-clone ``.ci/run`` runs of those commits, from whose run folders the
+figures were read. The circuits and the converter benches are those of 8a6ef6b, and the model,
+logic and flow benches those of 8571ef4, whose converter benches ran on trap, which is not
+kept. Each figure is the worst over the corners and both ranges unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +215,7 @@ over the corners and both ranges unless the row says otherwise.
      - 0.0011 LSB
      - fast_hot, 0.25 V
      - model
-     - ``make plots`` on 8b7a5e8
+     - CI 8571ef4
    * - Model against transistors, mid-scale code
      - ±2 LSB
      - 1 LSB
@@ -266,25 +269,25 @@ over the corners and both ranges unless the row says otherwise.
      - 0
      - RTL
      - model
-     - ``make logic-bench`` on 8b7a5e8
+     - CI 8571ef4
    * - Outputs unknown after reset
      - 0
      - 0
      - RTL
      - Icarus
-     - ``make logic-reset`` on 8b7a5e8
+     - CI 8571ef4
    * - Route violations of the logic
      - 0
      - 0
      - OpenROAD
      - layout
-     - ``make flow`` on 8b7a5e8
+     - CI 8571ef4
    * - Worst setup and hold slack, 5 % derate
      - at least 0 ns
      - 199.19 and 0.251 ns (slow), 199.55 and 0.107 ns (fast)
      - OpenROAD
      - layout
-     - ``make flow`` on 8b7a5e8
+     - CI 8571ef4
 
 The mid-scale input of the agreement bench lies 128.5 LSB above vrefs at 0.25 V. The model
 reads 0.02 to 0.26 LSB above the transistors at tt and slow_cold, and about 0.7 LSB above them
@@ -392,7 +395,7 @@ Plots
 -----
 
 The plots are written by ``scripts/plots.tcl`` (``make plots``) from the model bench's runs
-at every corner and in both ranges, on 8b7a5e8.
+at every corner and in both ranges, made with the model and benches of 8b7a5e8.
 
 .. image:: model_transfer.png
 

@@ -360,7 +360,7 @@ Most time points came from a charge tolerance floor
    A tt convert run took about 800 time points a clock, 200 at the rising edge, 300 at the
    falling edge and 240 at the strobe. The trapezoidal method, or chgtol 3e-14 on gear, each cut
    the Newton iterations by about 21 % with the same codes and fractional codes within
-   0.003 LSB. The converter benches now run on trap.
+   0.003 LSB on two inputs at tt.
 
 Converter stalled with a looser charge tolerance
    Convert runs with chgtol 1e-13 (gear or trap), and trap with chgtol 3e-14, stopped with
@@ -368,4 +368,12 @@ Converter stalled with a looser charge tolerance
    replaced by PWL sources it stalled at the same point, and a larger Newton iteration limit did
    not help, so neither the XSPICE bridges nor the iteration limit is the cause. The cause is not
    found. chgtol stays at its default on trap.
+
+Trap stopped five runs of the sign-off
+   With the converter benches on trap, the sign-off of 8571ef4 lost five of its 37
+   whole-converter runs to "timestep too small": the offset bench at fast_hot (at 144 us), the
+   transfer at tt in the 0.25 V range (at 36 us) and three convert runs at tt (one at 314 us,
+   trouble with node vref). Trap had passed seven runs before, at every corner, so a handful of
+   runs can't show that a method is safe here. The converter benches are back on gear, which
+   has run every one of them.
 

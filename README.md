@@ -27,10 +27,13 @@ step of the 0.25 V range (one unit), and a 4-bit trim word moves CF alone.
 
 Figures on the drawn core: the converter benches simulate the integrator's extracted netlist
 with every other block from its schematic. "CI 8a6ef6b" is the clean-clone `.ci/run` of that
-commit with an empty HOME, the last one made; the figures were read from its run folders.
+commit with an empty HOME, whose circuits and converter benches are the ones here; "CI 8571ef4"
+is the clean-clone run of that commit, whose model, logic and flow benches are the ones here
+(its converter benches ran on trap, which is not kept). The figures were read from their run
+folders.
 Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C); the mismatch
-rows use 10 fixed seeds at tt. The INL comes from the real-number model, with its parameters
-from block simulations at the same corner. The datasheet, `doc/datasheet.rst`, gives the
+rows use 10 fixed seeds at tt. The INL and the model agreement come from the real-number model, with its parameters from
+block simulations that the same run made at the same corner. The datasheet, `doc/datasheet.rst`, gives the
 design, ports, timing, trim procedure, area, power and plots.
 
 | Row | Limit | Worst | Where | Run | Status |
@@ -50,12 +53,12 @@ design, ports, timing, trim procedure, area, power and plots.
 | Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI 8a6ef6b | met |
 | Comparator offset, decision time, kick on 1 pF | reported | -0.11 mV, 13.8 ns, 11.3 mV | tt, slow_cold, fast_hot | CI 8a6ef6b | measured |
 | Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI 8a6ef6b | measured; the architecture's budget is 60 uV |
-| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | 0.0011 LSB | fast_hot, 0.25 V range | `make plots` on 8b7a5e8 | met |
+| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | 0.0011 LSB | fast_hot, 0.25 V range | CI 8571ef4 | met |
 | Mid-scale code, model against transistors | -2 to 2 LSB | 1 LSB | tt 0.5 V range, slow_cold, fast_hot | agreement bench on 8b7a5e8 | met |
-| Failed checks of the logic bench around the model | 0 | 0 | RTL | `make logic-bench` on 8b7a5e8 | met |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus | `make logic-reset` on 8b7a5e8 | met |
-| Route violations of the logic in OpenROAD | 0 | 0 | | `make flow` on 8b7a5e8 | met |
-| Worst setup and hold slack, 5 % derate | at least 0 ns | 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast | | `make flow` on 8b7a5e8 | met |
+| Failed checks of the logic bench around the model | 0 | 0 | RTL | CI 8571ef4 | met |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus | CI 8571ef4 | met |
+| Route violations of the logic in OpenROAD | 0 | 0 | | CI 8571ef4 | met |
+| Worst setup and hold slack, 5 % derate | at least 0 ns | 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast | | CI 8571ef4 | met |
 
 The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
 `signoff/integrator.toml`, and its planted layout fault (one via of the second Cs unit's top
@@ -286,11 +289,14 @@ gear twin on the shared machine (ngspice user time, `build/h3/full` on 117288a):
 | 250 and 5 LSB, 0.5 V range | 428 | 955 s, 2.23 s a clock | 742 s, 1.73 s a clock | 753 s, 1.76 s a clock |
 | 127 and 128 LSB, 0.25 V range | 530 | 1163 s, 2.19 s a clock | 910 s, 1.72 s a clock | 909 s, 1.72 s a clock |
 
-Every one of them gave the same codes, with fractional codes within 0.0027 LSB of gear's. The
-converter benches therefore run on trap (`benches/converter.spice`), and the other benches stay
-on gear. chgtol 1e-13, and trap with any chgtol above its default, stopped the converter with
-"timestep too small" as a strobe ended (`doc/failures.rst`). The architecture's budget is 1 s
-a clock, so this is still a miss (`cpu_per_clock` in `signoff/pending`).
+Every one of them gave the same codes, with fractional codes within 0.0027 LSB of gear's, and
+trap also passed a convert run at slow_cold and fast_hot, a transfer at fast_hot and the
+offset bench with its mismatch samples at slow_cold. In the sign-off of 8571ef4, though, five
+of its 37 whole-converter runs on trap stopped with "timestep too small" (offset at fast_hot,
+transfer at tt in the 0.25 V range and three convert runs), so the converter benches stay on
+gear. chgtol 1e-13, and trap with any chgtol above its default, stopped the converter in the
+same way as a strobe ended (`doc/failures.rst`). The architecture's budget is 1 s a clock, so
+this is still a miss (`cpu_per_clock` in `signoff/pending`).
 
 A clean clone's `.ci/run` with an empty HOME took 96.4 minutes (5784 s) on this 8-core
 machine on 8a6ef6b, with nothing else running, and ended "105 passed, 0 failed"; its pesra
@@ -299,5 +305,10 @@ about 240 clocks (540 to 740 s each), six transfer runs and the trim bench's two
 clocks (1480 to 1850 s), and ten convert runs of 430 to 530 clocks (1090 to 1440 s), all
 slowed by sharing the machine's eight cores. The sign-off starts the convert runs last, 50
 minutes in, and ten of them on eight cores finish in two waves, so the last 20 minutes use
-two cores. CI thus misses its 30-minute aim and stays inside its 120-minute limit on 8 cores;
-on fewer cores it would not. The crossings and design runs are make targets outside CI (see above).
+two cores. The model bench adds six runs of the ota, ramp and comparator decks (about 4
+minutes each, mostly the ramp deck), and the agreement bench six more of those beside a
+mid-scale conversion of 214 to 267 clocks. On 8571ef4, with these benches and the converter
+on trap, `.ci/run` took 69.5 minutes with its pesra spec at 3701 s, and failed on the five
+runs that trap stopped. CI thus misses its 30-minute aim, and on gear it comes closer to its
+120-minute limit on 8 cores; on fewer cores it would not stay inside. The crossings and design
+runs are make targets outside CI (see above).
