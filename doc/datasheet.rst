@@ -156,13 +156,11 @@ Electrical characteristics
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case passives) and
 fast_hot (ff, 1.32 V, 85 C, best-case passives). Mismatch rows take 10 fixed seeds at tt.
-"Extracted" means the whole converter on transistors with the drawn integrator core taken
-from its extraction and the other blocks from their schematics. "Model" means the real-number
-model with its parameters from block simulations at the same corner. "CI 8a6ef6b" and
-"CI 8571ef4" are clean-clone ``.ci/run`` runs of those commits, from whose run folders the
-figures were read. The circuits and the converter benches are those of 8a6ef6b, and the model,
-logic and flow benches those of 8571ef4, whose converter benches ran on trap, which is not
-kept. Each figure is the worst over the corners and both ranges unless the row says otherwise.
+"Extracted" means the whole converter on transistors with the drawn integrator core taken from
+its extraction and the other blocks from their schematics. "Model" means the real-number model
+with its parameters from block simulations at the same corner. "CI 4916dc1" is the clean-clone
+``.ci/run`` of that commit, from whose run folders the figures were read. Each figure is the
+worst over the corners and both ranges unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -179,115 +177,115 @@ kept. Each figure is the worst over the corners and both ranges unless the row s
      - +0.050 LSB
      - fast_hot
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Offset, mismatch run
      - ±2 LSB
      - +0.119 LSB
      - tt sample 5
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Gain error at trim code 5
      - ±1.5 % FS
      - +0.180 %
      - tt, 0.25 V
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Gain error before trim (code 8)
      - reported
      - +1.360 %, +1.314 %
      - tt, 0.25 and 0.5 V
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Step ratio of the two ranges
      - 1.98 to 2.02
      - 2.0034
      - fast_hot
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Step ratio, mismatch run
      - 1.98 to 2.02
      - 1.9937
      - tt sample 9
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - INL, endpoint line, 256 codes
      - ±1 LSB (stretch ±0.5)
      - 0.0011 LSB
      - fast_hot, 0.25 V
      - model
-     - CI 8571ef4
+     - CI 4916dc1
    * - Model against transistors, mid-scale code
      - ±2 LSB
      - 1 LSB
      - tt 0.5 V, slow_cold, fast_hot
      - model and extracted
-     - agreement bench on 8b7a5e8
+     - CI 4916dc1
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB
      - 71.6 dB
      - fast_hot, 0.2 V
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Integrator loop phase margin
      - at least 60 deg
      - 64.2 deg
      - fast_hot
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Step settling to 1 %
      - at most 500 ns
      - 431.9 ns
      - slow_cold
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Analog supply power
      - at most 12 uW
      - 7.34 uW
      - tt, 1 MHz
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Failed conversions, 10 inputs
      - 0
      - 0
      - tt
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Failed conversions at 1/8 and 7/8 of scale
      - 0
      - 0
      - every corner
      - extracted
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Comparator noise, an estimate from .noise
      - reported
      - 171 to 195 uV rms
      - over the corners
      - schematic
-     - CI 8a6ef6b
+     - CI 4916dc1
    * - Logic bench failures
      - 0
      - 0
      - RTL
      - model
-     - CI 8571ef4
+     - CI 4916dc1
    * - Outputs unknown after reset
      - 0
      - 0
      - RTL
      - Icarus
-     - CI 8571ef4
+     - CI 4916dc1
    * - Route violations of the logic
      - 0
      - 0
      - OpenROAD
      - layout
-     - CI 8571ef4
+     - CI 4916dc1
    * - Worst setup and hold slack, 5 % derate
      - at least 0 ns
      - 199.19 and 0.251 ns (slow), 199.55 and 0.107 ns (fast)
      - OpenROAD
      - layout
-     - CI 8571ef4
+     - CI 4916dc1
 
 The mid-scale input of the agreement bench lies 128.5 LSB above vrefs at 0.25 V. The model
 reads 0.02 to 0.26 LSB above the transistors at tt and slow_cold, and about 0.7 LSB above them

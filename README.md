@@ -26,48 +26,47 @@ step of the 0.25 V range (one unit), and a 4-bit trim word moves CF alone.
 ## Results
 
 Figures on the drawn core: the converter benches simulate the integrator's extracted netlist
-with every other block from its schematic. "CI 8a6ef6b" is the clean-clone `.ci/run` of that
-commit with an empty HOME, whose circuits and converter benches are the ones here; "CI 8571ef4"
-is the clean-clone run of that commit, whose model, logic and flow benches are the ones here
-(its converter benches ran on trap, which is not kept). The figures were read from their run
-folders.
+with every other block from its schematic. "CI 4916dc1" is the clean-clone `.ci/run` of that
+commit with an empty HOME, the last one made; the figures were read from its run folders.
 Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C); the mismatch
-rows use 10 fixed seeds at tt. The INL and the model agreement come from the real-number model, with its parameters from
-block simulations that the same run made at the same corner. The datasheet, `doc/datasheet.rst`, gives the
-design, ports, timing, trim procedure, area, power and plots.
+rows use 10 fixed seeds at tt. The INL and the model agreement come from the real-number model,
+with its parameters from block simulations that the same run made at the same corner. The
+datasheet, `doc/datasheet.rst`, gives the design, ports, timing, trim procedure, area, power
+and plots.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Failed conversions, 10 inputs at tt | 0 | 0 | every input, codes exact | CI 8a6ef6b | met |
-| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI 8a6ef6b | met |
-| Offset after reference subtraction | -2 to 2 LSB | +0.050 LSB | fast_hot | CI 8a6ef6b | met |
-| Offset, mismatch run | -2 to 2 LSB | +0.119 LSB | tt sample 5 | CI 8a6ef6b | met |
-| Gain error at trim code 5 | -1.5 to 1.5 % FS | +0.180 % | tt, 0.25 V range | CI 8a6ef6b | met |
-| Gain error before trim, code 8 | reported | +1.360 % and +1.314 % | tt, 0.25 and 0.5 V ranges | CI 8a6ef6b | measured |
-| Trim code chosen by the trim bench | reported | 5 (committed) | tt | CI 8a6ef6b | measured |
-| Step ratio of the two ranges | 1.98 to 2.02 | 2.0034 | fast_hot | CI 8a6ef6b | met |
-| Step ratio, mismatch run | 1.98 to 2.02 | 1.9937 | tt sample 9 | CI 8a6ef6b | met |
-| Step settling to 1 % | at most 500 ns | 431.9 ns | slow_cold | CI 8a6ef6b | met |
-| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI 8a6ef6b | met, SIGNOFF PASS |
-| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.2 deg | fast_hot | CI 8a6ef6b | met |
-| Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI 8a6ef6b | met |
-| Comparator offset, decision time, kick on 1 pF | reported | -0.11 mV, 13.8 ns, 11.3 mV | tt, slow_cold, fast_hot | CI 8a6ef6b | measured |
-| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI 8a6ef6b | measured; the architecture's budget is 60 uV |
-| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | 0.0011 LSB | fast_hot, 0.25 V range | CI 8571ef4 | met |
-| Mid-scale code, model against transistors | -2 to 2 LSB | 1 LSB | tt 0.5 V range, slow_cold, fast_hot | agreement bench on 8b7a5e8 | met |
-| Failed checks of the logic bench around the model | 0 | 0 | RTL | CI 8571ef4 | met |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus | CI 8571ef4 | met |
-| Route violations of the logic in OpenROAD | 0 | 0 | | CI 8571ef4 | met |
-| Worst setup and hold slack, 5 % derate | at least 0 ns | 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast | | CI 8571ef4 | met |
+| Failed conversions, 10 inputs at tt | 0 | 0 | every input, codes exact | CI 4916dc1 | met |
+| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI 4916dc1 | met |
+| Offset after reference subtraction | -2 to 2 LSB | +0.050 LSB | fast_hot | CI 4916dc1 | met |
+| Offset, mismatch run | -2 to 2 LSB | +0.119 LSB | tt sample 5 | CI 4916dc1 | met |
+| Gain error at trim code 5 | -1.5 to 1.5 % FS | +0.180 % | tt, 0.25 V range | CI 4916dc1 | met |
+| Gain error before trim, code 8 | reported | +1.360 % and +1.314 % | tt, 0.25 and 0.5 V ranges | CI 4916dc1 | measured |
+| Trim code chosen by the trim bench | reported | 5 (committed) | tt | CI 4916dc1 | measured |
+| Step ratio of the two ranges | 1.98 to 2.02 | 2.0034 | fast_hot | CI 4916dc1 | met |
+| Step ratio, mismatch run | 1.98 to 2.02 | 1.9937 | tt sample 9 | CI 4916dc1 | met |
+| Step settling to 1 % | at most 500 ns | 431.9 ns | slow_cold | CI 4916dc1 | met |
+| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI 4916dc1 | met, SIGNOFF PASS |
+| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.2 deg | fast_hot | CI 4916dc1 | met |
+| Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI 4916dc1 | met |
+| Comparator offset, decision time, kick on 1 pF | reported | -0.11 mV, 13.8 ns, 11.3 mV | tt, slow_cold, fast_hot | CI 4916dc1 | measured |
+| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI 4916dc1 | measured; the architecture's budget is 60 uV |
+| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | 0.0011 LSB | fast_hot, 0.25 V range | CI 4916dc1 | met |
+| Mid-scale code, model against transistors | -2 to 2 LSB | 1 LSB | tt 0.5 V range, slow_cold, fast_hot | CI 4916dc1 | met |
+| Failed checks of the logic bench around the model | 0 | 0 | RTL | CI 4916dc1 | met |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus | CI 4916dc1 | met |
+| Route violations of the logic in OpenROAD | 0 | 0 | | CI 4916dc1 | met |
+| Worst setup and hold slack, 5 % derate | at least 0 ns | 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast | | CI 4916dc1 | met |
 
 The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
 `signoff/integrator.toml`, and its planted layout fault (one via of the second Cs unit's top
 plate left out) is caught by LVS.
 
-Rows not yet met and parts not yet built are listed, with their reasons, in
-`signoff/pending`; every sign-off run prints them. `signoff` is a tool that this project
-needs, and only its verdict SIGNOFF PASS is signed off; until every pending row is gone, the
-verdict is SIGNOFF OPEN.
+Parts not yet built and the known misses outside the rows are listed, with their reasons, in
+`signoff/pending`. `signoff` is a tool that this project needs, and only its verdict SIGNOFF
+PASS is signed off. In CI 4916dc1 no row of the specification was pending, and both
+configurations ended SIGNOFF PASS; the items of `signoff/pending` are the project's own and
+stay open.
 
 ## Getting started
 
@@ -309,6 +308,8 @@ two cores. The model bench adds six runs of the ota, ramp and comparator decks (
 minutes each, mostly the ramp deck), and the agreement bench six more of those beside a
 mid-scale conversion of 214 to 267 clocks. On 8571ef4, with these benches and the converter
 on trap, `.ci/run` took 69.5 minutes with its pesra spec at 3701 s, and failed on the five
-runs that trap stopped. CI thus misses its 30-minute aim, and on gear it comes closer to its
-120-minute limit on 8 cores; on fewer cores it would not stay inside. The crossings and design
+runs that trap stopped. On 4916dc1, back on gear, it took 89.8 minutes (5387 s) with nothing
+else running, its pesra spec 4935 s and its three planted faults 437 s, and ended "128 passed,
+0 failed". CI thus misses its 30-minute aim and stays inside its 120-minute limit on 8 cores;
+on fewer cores it would not. The crossings and design
 runs are make targets outside CI (see above).
