@@ -13,36 +13,36 @@ proc cases {name} {
 
 proc parameters {ota} {
     global root
-    return [split [model::parameters $root [cases $ota] [cases model_ramp.log] [cases model_comparator.log]] \n]
+    return [split [model::parameters $root [cases $ota] [cases model_ramp.txt] [cases model_comparator.txt]] \n]
 }
 
 test model-steps {steps, residue and offset are taken in volts} -body {
-    lrange [parameters model_ota.log] 3 6
+    lrange [parameters model_ota.txt] 3 6
 } -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {residue 2.132250e-01} {comparator_offset -1.050500e-04}}
 
 test model-gain-order {the gain table rises in output, with both edge points in place} -body {
-    set table [lsearch -all -inline [parameters model_ota.log] {ota_gain *}]
+    set table [lsearch -all -inline [parameters model_ota.txt] {ota_gain *}]
     list [llength $table] [lindex $table 0] [lindex $table 7] [lindex $table end]
 } -result {9 {ota_gain 0.180 77.1760} {ota_gain 0.800 62.2420} {ota_gain 0.850 58.0960}}
 
 test model-trim {the trim code is read from the committed bits} -body {
-    regexp {trim_code (\d+)} [join [parameters model_ota.log] \n] -> code
+    regexp {trim_code (\d+)} [join [parameters model_ota.txt] \n] -> code
     expr {$code == [model::trim_code $root]}
 } -result 1
 
 test model-servo {a missed servo point stops the bench} -body {
     set path [makeFile "dc_gain_db = 80\nservo missed ramp = 0.3\n" ota_missed.log]
-    model::parameters $root $path [cases model_ramp.log] [cases model_comparator.log]
+    model::parameters $root $path [cases model_ramp.txt] [cases model_comparator.txt]
 } -returnCodes error -match glob -result {ota: servo missed ramp = 0.3}
 
 test model-short-sweep {a sweep with a point missing stops the bench} -body {
     set path [makeFile "dc_gain_db = 80\ndc_gain_db = 81\n" ota_short.log]
-    model::parameters $root $path [cases model_ramp.log] [cases model_comparator.log]
+    model::parameters $root $path [cases model_ramp.txt] [cases model_comparator.txt]
 } -returnCodes error -result {ota: 2 gains printed, not 9}
 
 test model-missing-figure {a block log without its figure stops the bench} -body {
     set path [makeFile "step_025_mv = 0.97\n" ramp_short.log]
-    model::parameters $root [cases model_ota.log] $path [cases model_comparator.log]
+    model::parameters $root [cases model_ota.txt] $path [cases model_comparator.txt]
 } -returnCodes error -result {the block run printed 0 values of step_050_mv, not one}
 
 test model-range {only the two full scales have a range} -body {
