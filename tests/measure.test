@@ -13,7 +13,7 @@ proc case {name} {
 }
 
 proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
+    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
 }
 
 proc scratch {text} {
@@ -65,6 +65,25 @@ test ideal-passes {the ideal case is no failed conversion} -body {
 test missing-conversion {a conversion that never started is a failure} -body {
     lindex [figures::convert [case ideal.txt] 2] end
 } -result {failures = 1}
+
+# Read edges
+
+# Only the falling edge sees this comp high, since it drops in the low half
+test read-falling-edge {the decision is read on the falling clk edge after the strobe} -body {
+    set ramp [measure::ramp [case ramp_comp_drops.txt] {0.0 5e-6}]
+    list [dict get $ramp count] [dict get $ramp tripped] [near [dict get $ramp crossing] 1.8 1e-6]
+} -result {2 1 1}
+
+# A rising edge would see each step 80 % done
+test read-settled-levels {staircase levels are read before the falling edges, once each step has settled} -body {
+    set staircases [measure::staircases [case staircase_slow.txt]]
+    set staircase [lindex $staircases 0]
+    set levels {}
+    foreach level [dict get $staircase levels] expected {0.200 0.201 0.202 0.203} {
+        lappend levels [near $level $expected 1e-9]
+    }
+    list [llength $staircases] [dict get $staircase range] [llength [dict get $staircase levels]] {*}$levels
+} -result {1 0 4 1 1 1 1}
 
 # Offset
 
