@@ -7,9 +7,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
 source [file join $root scripts trim.tcl]
 
-proc case {name} {
+proc case_path {name} {
     global root
-    return [measure::read_waves [file join $root tests cases $name] {time}]
+    return [file join $root tests cases $name]
+}
+
+proc case {name} {
+    return [measure::read_waves [case_path $name] {time}]
 }
 
 proc near {value expected tolerance} {
@@ -254,6 +258,14 @@ test missing-column {a missing column is an error} -body {
 test empty-file {a file with a header alone is an error} -body {
     measure::read_waves [scratch "time clk\n"] {time}
 } -returnCodes error -match glob -result {*no waveform*}
+
+test one-row {a file with one time point is an error} -body {
+    measure::read_waves [case_path one_row.txt] {time}
+} -returnCodes error -match glob -result {*no waveform*}
+
+test time-backwards {time that steps back after moving forward is an error} -body {
+    measure::read_waves [case_path time_backwards.txt] {time}
+} -returnCodes error -match glob -result {*time runs backwards at 1.5e-9}
 
 test wrong-transfer {a transfer needs two conversions} -body {
     figures::transfer [case ideal.txt]
