@@ -211,6 +211,14 @@ test failed-valid {a conversion with valid low fails} -body {
     measure::failed [dict create valid 0 error 0 range 0 vrefs 0.25 vin 0.3 code 51]
 } -result 1
 
+test convert-failures {an error and a code off its input are counted, a good code is not} -body {
+    figures::convert [case convert_failed.txt] 3
+} -result {{code = 5} {fraction_code = 5.2500} {input_lsb = 5.2500} {code = 5} {code = 6} {fraction_code = 6.2500} {input_lsb = 12.2500} {failures = 2}}
+
+test convert-failures-missing {a missing conversion adds to the failed ones} -body {
+    lindex [figures::convert [case convert_failed.txt] 4] end
+} -result {failures = 3}
+
 # Operating point
 
 test operating-point {default stepping reads 1, the transient fallback 0, no operating point is an error} -body {

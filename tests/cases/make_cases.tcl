@@ -196,3 +196,13 @@ write_case bows_fine_first.txt "0.25 V range bowed +0.3 step, then 0.5 V range b
     [convert [list $fine_bow $coarse_bow]]
 write_case bows_coarse_first.txt "0.5 V range bowed -0.5 step, then 0.25 V range bowed +0.3 step" \
     [convert [list $coarse_bow $fine_bow]]
+
+# Two failed conversions after a good one, 0.25 V range: code 5, then a
+# reference that trips after 4 steps, below the window of 8, so the
+# conversion ends in error, then a signal pedestal of +6 LSB that reads
+# code 6 for an input of 12.25 LSB, off by more than 3 + 0.015 times it
+set good [dict create vrefs [expr {0.2 + 8.5 * $lsb}] vin [expr {0.2 + 13.75 * $lsb}] range 0 step $lsb bow 0 offset 0.0]
+set early [dict create vrefs [expr {0.2 + 3.5 * $lsb}] vin [expr {0.2 + 13.75 * $lsb}] range 0 step $lsb bow 0 offset 0.0]
+set shifted [dict create vrefs [expr {0.2 + 8.5 * $lsb}] vin [expr {0.2 + 20.75 * $lsb}] range 0 step $lsb bow 0 offset 0.0 pedestal [expr {6 * $lsb}]]
+write_case convert_failed.txt "code 5, then a reference below the window (error), then code 6 for an input of 12.25 LSB: 2 failed conversions" \
+    [convert [list $good $early $shifted]]
