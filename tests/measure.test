@@ -25,6 +25,51 @@ proc scratch {text} {
     return $path
 }
 
+# trim::run in an interpreter of its own, with each range's transfer bench
+# replaced by a gain error and a count of failed conversions, as in
+# {025 {1.36 0} 050 {0.20 0}}. Returns the lines it printed and how it ended.
+proc trim_run {figures} {
+    global root
+    set child [interp create]
+    $child eval [list source [file join $root scripts trim.tcl]]
+    $child eval [list set figures $figures]
+    $child eval {
+        set printed {}
+        rename puts tcl_puts
+        proc puts {args} {
+            if {[llength $args] == 1 || [lindex $args 0] in {stdout stderr}} {
+                lappend ::printed [lindex $args end]
+            } else {
+                tcl_puts {*}$args
+            }
+        }
+        proc exit {{code 0}} {
+            return -code error "exit $code"
+        }
+        proc decks::deck {args} {
+            return deck
+        }
+        proc decks::run {decks} {
+            return {}
+        }
+        proc measure::read_waves {path required} {
+            return [file tail [file dirname $path]]
+        }
+        proc figures::transfer {range} {
+            lassign [dict get $::figures $range] error failures
+            return [list "failures = $failures" "gain_error_pct = $error"]
+        }
+    }
+    if {[catch {$child eval {trim::run root header netlist folder}} message]} {
+        set ended $message
+    } else {
+        set ended done
+    }
+    set printed [$child eval {set printed}]
+    interp delete $child
+    return [list {*}$printed $ended]
+}
+
 # Ideal staircase
 
 test ideal-code {the ideal case converts to code 20} -body {
@@ -236,6 +281,18 @@ test trim-sign {a short step (span too wide, positive error) asks for less CF, s
 test trim-limits {the code stays within 0 to 15} -body {
     list [trim::code 5.0] [trim::code -5.0]
 } -result {0 15}
+
+test trim-run-mean {the code cancels the mean of the two ranges' errors, and each error keeps its range, in either order} -body {
+    list [trim_run {025 {1.36 0} 050 {0.20 0}}] [trim_run {025 {0.20 0} 050 {1.36 0}}]
+} -result {{{gain_error_untrimmed_025_pct = 1.3600} {gain_error_untrimmed_050_pct = 0.2000} {trim_code = 6} done} {{gain_error_untrimmed_025_pct = 0.2000} {gain_error_untrimmed_050_pct = 1.3600} {trim_code = 6} done}}
+
+test trim-run-negative {errors of unequal size below zero ask for a higher code} -body {
+    trim_run {025 {-0.30 0} 050 {-1.10 0}}
+} -result {{gain_error_untrimmed_025_pct = -0.3000} {gain_error_untrimmed_050_pct = -1.1000} {trim_code = 10} done}
+
+test trim-run-failed {a failed conversion in one range stops the trim with no code} -body {
+    trim_run {025 {1.36 0} 050 {0.20 1}}
+} -result {{range 050: 1 failed conversions} {exit 1}}
 
 # Broken inputs
 
