@@ -16,6 +16,14 @@ proc parameters {ota} {
     return [split [model::parameters $root [cases $ota] [cases model_ramp.txt] [cases model_comparator.txt]] \n]
 }
 
+# A project folder whose spice/trim.spice is one of the trim code cases
+proc trim_folder {code} {
+    set folder [makeDirectory trim_root]
+    file mkdir [file join $folder spice]
+    file copy -force [cases trim_code_$code.spice] [file join $folder spice trim.spice]
+    return $folder
+}
+
 test model-steps {steps, residue and offset are taken in volts} -body {
     lrange [parameters model_ota.txt] 3 6
 } -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {residue 2.132250e-01} {comparator_offset -1.050500e-04}}
@@ -29,6 +37,15 @@ test model-trim {the trim code is read from the committed bits} -body {
     regexp {trim_code (\d+)} [join [parameters model_ota.txt] \n] -> code
     expr {$code == [model::trim_code $root]}
 } -result 1
+
+test model-trim-bits {trim_b0 weighs 1 and trim_b3 weighs 8, so codes 3 and 12 read back as written} -body {
+    set codes {}
+    foreach code {3 12} {
+        lappend codes [model::trim_code [trim_folder $code]]
+        removeDirectory trim_root
+    }
+    set codes
+} -result {3 12}
 
 test model-servo {a missed servo point stops the bench} -body {
     set path [makeFile "dc_gain_db = 80\nservo missed ramp = 0.3\n" ota_missed.log]
@@ -44,6 +61,10 @@ test model-missing-figure {a block log without its figure stops the bench} -body
     set path [makeFile "step_025_mv = 0.97\n" ramp_short.log]
     model::parameters $root [cases model_ota.txt] $path [cases model_comparator.txt]
 } -returnCodes error -result {the block run printed 0 values of step_050_mv, not one}
+
+test model-figure-twice {a block log with a figure printed twice stops the bench} -body {
+    model::parameters $root [cases model_ota.txt] [cases model_ramp_twice.txt] [cases model_comparator.txt]
+} -returnCodes error -result {the block run printed 2 values of step_025_mv, not one}
 
 test model-range {only the two full scales have a range} -body {
     list [model::range_of 0.25] [model::range_of 0.5] [catch {model::range_of 0.3}]
