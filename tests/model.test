@@ -16,12 +16,63 @@ proc parameters {ota} {
     return [split [model::parameters $root [cases $ota] [cases model_ramp.txt] [cases model_comparator.txt]] \n]
 }
 
+# agreement.tcl, with model.tcl, in an interpreter of its own, so that a test
+# can replace the simulations with stubs; what it prints is kept in printed
+proc sandbox {stubs} {
+    global root
+    set child [interp create]
+    $child eval [list source [file join $root scripts agreement.tcl]]
+    $child eval {
+        set printed {}
+        rename puts tcl_puts
+        proc puts {args} {
+            if {[llength $args] == 1 || [lindex $args 0] in {stdout stderr}} {
+                lappend ::printed [lindex $args end]
+            } else {
+                tcl_puts {*}$args
+            }
+        }
+    }
+    $child eval $stubs
+    return $child
+}
+
 # A project folder whose spice/trim.spice is one of the trim code cases
 proc trim_folder {code} {
     set folder [makeDirectory trim_root]
     file mkdir [file join $folder spice]
     file copy -force [cases trim_code_$code.spice] [file join $folder spice trim.spice]
     return $folder
+}
+
+proc numbers {first last} {
+    set result {}
+    for {set number $first} {$number <= $last} {incr number} {
+        lappend result $number
+    }
+    return $result
+}
+
+# What the model prints for a bisection of the 0.25 V range: the parameters
+# it read, then one line a transition, numbered as given
+proc model_output {numbers} {
+    set lines [list "read 2 9.700000000e-04"]
+    foreach code $numbers {
+        lappend lines [format "transition %d %.9f" $code [expr {0.25 + ($code - 0.5) * 0.25 / 256}]]
+    }
+    return [join $lines \n]
+}
+
+proc transitions {numbers} {
+    set child [sandbox {
+        proc exec {args} {
+            return $::output
+        }
+    }]
+    $child eval [list set output [model_output $numbers]]
+    set code [catch {$child eval [list model::transitions program [cases model_read.params] 0]} result]
+    interp delete $child
+    return -code $code $result
 }
 
 test model-steps {steps, residue and offset are taken in volts} -body {
@@ -77,6 +128,23 @@ test model-read-check {a model that read no gain points is caught} -body {
         [catch {model::check_read "read 2 1.953125000e-03" $params 1}] \
         [catch {model::check_read "transition 1 0.25" $params 0}]
 } -result {0 1 1 1}
+
+test model-transitions {transitions 1 to 255 are kept in order, each with its own level} -body {
+    set levels [transitions [numbers 1 255]]
+    list [llength $levels] [lindex $levels 0] [lindex $levels 1] [lindex $levels end]
+} -result {255 0.250488281 0.251464844 0.498535156}
+
+test model-transitions-from-zero {transitions numbered from 0 are an error} -body {
+    transitions [numbers 0 254]
+} -returnCodes error -result {the model skipped from transition 0 to 0}
+
+test model-transitions-gap {a transition left out is an error} -body {
+    transitions [lreplace [numbers 1 256] 99 99]
+} -returnCodes error -result {the model skipped from transition 99 to 101}
+
+test model-transitions-short {a bisection that stops at transition 254 is an error} -body {
+    transitions [numbers 1 254]
+} -returnCodes error -result {the model gave 254 transition levels, not 255}
 
 test agreement-model-above {a model two codes above the transistors reads +2} -body {
     agreement::difference 130 128
