@@ -75,6 +75,48 @@ proc transitions {numbers} {
     return -code $code $result
 }
 
+# agreement::run with the block runs, the transistor conversion and the model
+# replaced by typed-in codes and fractional codes. Returns the printed lines
+# and the range and input the model was given.
+proc agreement_run {fullscale transistors model} {
+    set folder [makeDirectory agreement]
+    set child [sandbox {
+        proc decks::deck {args} {
+            return deck
+        }
+        proc decks::start {place} {
+            return pipe
+        }
+        proc decks::wait {pipes} {
+            return {}
+        }
+        proc model::blocks {args} {
+            return params
+        }
+        proc model::compile {args} {
+            return program
+        }
+        proc measure::read_waves {path required} {
+            return waves
+        }
+        proc figures::convert {waves expected} {
+            lassign $::transistors code fraction
+            return [list "code = $code" [format "fraction_code = %.4f" $fraction] "input_lsb = 128.5000" "failures = 0"]
+        }
+        proc model::conversion {program params range vin} {
+            set ::given [list $range $vin]
+            return $::model
+        }
+    }]
+    $child eval [list set transistors $transistors]
+    $child eval [list set model $model]
+    $child eval [list agreement::run root header netlist $folder $fullscale]
+    set result [$child eval {list $printed $given}]
+    interp delete $child
+    removeDirectory agreement
+    return $result
+}
+
 test model-steps {steps, residue and offset are taken in volts} -body {
     lrange [parameters model_ota.txt] 3 6
 } -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {residue 2.132250e-01} {comparator_offset -1.050500e-04}}
@@ -153,5 +195,13 @@ test agreement-model-above {a model two codes above the transistors reads +2} -b
 test agreement-model-below {a model two codes below the transistors reads +2 as well} -body {
     agreement::difference 126 128
 } -result 2
+
+test agreement-run-above {a model above the transistors reads a positive fractional difference} -body {
+    agreement_run 0.25 {128 128.41} {129 128.90}
+} -result {{{input_lsb = 128.5000} {transistor_code = 128} {model_code = 129} {transistor_fraction_code = 128.4100} {model_fraction_code = 128.9000} {code_diff_lsb = 1} {fraction_diff_lsb = 0.4900}} {0 0.37548828125}}
+
+test agreement-run-below {a model below the transistors reads a negative fractional difference} -body {
+    agreement_run 0.5 {128 128.41} {127 127.80}
+} -result {{{input_lsb = 128.5000} {transistor_code = 128} {model_code = 127} {transistor_fraction_code = 128.4100} {model_fraction_code = 127.8000} {code_diff_lsb = 1} {fraction_diff_lsb = -0.6100}} {1 0.5009765625}}
 
 cleanupTests
