@@ -39,6 +39,10 @@ test route-left {violations left at the last pass are reported} -body {
     reports::route_violations [case flow_route_left.txt]
 } -result 2
 
+test route-after-completion {a count printed after completion is not one the router left} -body {
+    reports::route_violations [case flow_route_after.txt]
+} -result 0
+
 test route-stopped {a log that stops before completion is an error} -body {
     reports::route_violations [case flow_route_stopped.txt]
 } -returnCodes error -result {detailed routing did not complete}
