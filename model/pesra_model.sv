@@ -25,9 +25,10 @@ module pesra_model (
     localparam int UNITS_PER_CODE = 2;
     localparam int BENCH_STEPS = 64;
     localparam int GAIN_POINTS = 32;
+    localparam int STROBE_POINTS = 512;
 
-    // The strobe resolves 100 ns into the high half, and a step lands 100 ns into the low half.
-    localparam real STROBE_DELAY = 100.0;
+    // The strobe resolves 300 ns into the high half, and a step lands 100 ns into the low half.
+    localparam real STROBE_DELAY = 300.0;
     localparam real STEP_DELAY = 100.0;
 
     logic comp = 1'b0;
@@ -48,11 +49,15 @@ module pesra_model (
     real vbase = 0.2;
     int trim_measured = 8;
     real step_measured[2] = '{0.25 / 256, 0.5 / 256};
-    real residue = 0.0;
     real comparator_offset = 0.0;
     real gain_vout[GAIN_POINTS];
     real gain_db[GAIN_POINTS];
     int gain_count = 0;
+
+    // error of ramp - vbase at the strobe against its settled value, by range and settled level
+    real strobe_level[2][STROBE_POINTS];
+    real strobe_error[2][STROBE_POINTS];
+    int strobe_count[2] = '{0, 0};
 
     // Vref Cs/CF at the measured trim code, solved so that the model's own mean over the ramp
     // bench's 64 steps equals the measured mean step
@@ -83,6 +88,20 @@ module pesra_model (
         return (ideal - k * u / gain) / (1.0 + (1.0 + k) / gain);
     endfunction
 
+    // strobe error, interpolated against the level above vbase, held flat beyond the table
+    function automatic real strobe_error_at(input logic coarse, input real u);
+        int n;
+        n = strobe_count[coarse];
+        if (n == 0) return 0.0;
+        if (u <= strobe_level[coarse][0]) return strobe_error[coarse][0];
+        if (u >= strobe_level[coarse][n - 1]) return strobe_error[coarse][n - 1];
+        for (int i = 1; i < n; i++)
+            if (u < strobe_level[coarse][i])
+                return strobe_error[coarse][i - 1] + (strobe_error[coarse][i] - strobe_error[coarse][i - 1])
+                       * (u - strobe_level[coarse][i - 1]) / (strobe_level[coarse][i] - strobe_level[coarse][i - 1]);
+        return strobe_error[coarse][n - 1];
+    endfunction
+
     function automatic real bench_mean(input real ideal);
         real u;
         u = 0.0;
@@ -97,16 +116,16 @@ module pesra_model (
     endfunction
 
     task automatic read_parameters(input string path);
-        int file, fields;
+        int file, fields, band;
         string line, name;
-        real first, second;
+        real first, second, third;
 
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "pesra_model: can't open %s", path);
         while (!$feof(file)) begin
             line = "";
             void'($fgets(line, file));
-            fields = $sscanf(line, "%s %f %f", name, first, second);
+            fields = $sscanf(line, "%s %f %f %f", name, first, second, third);
             if (fields < 2 || name.substr(0, 0) == "#") continue;
             // Icarus can't take a case statement on strings
             if (name == "vref") vref = first;
@@ -114,7 +133,18 @@ module pesra_model (
             else if (name == "trim_code") trim_measured = $rtoi(first);
             else if (name == "step_025") step_measured[0] = first;
             else if (name == "step_050") step_measured[1] = first;
-            else if (name == "residue") residue = first;
+            else if (name == "strobe_error") begin
+                if (fields != 4) $fatal(1, "pesra_model: strobe_error needs a range, a level and an error: %s", line);
+                band = $rtoi(first);
+                if (band != 0 && band != 1) $fatal(1, "pesra_model: strobe_error range must be 0 or 1: %s", line);
+                if (strobe_count[band] == STROBE_POINTS)
+                    $fatal(1, "pesra_model: more than %0d strobe errors in range %0d", STROBE_POINTS, band);
+                if (strobe_count[band] > 0 && second <= strobe_level[band][strobe_count[band] - 1])
+                    $fatal(1, "pesra_model: strobe levels must rise: %s", line);
+                strobe_level[band][strobe_count[band]] = second;
+                strobe_error[band][strobe_count[band]] = third;
+                strobe_count[band]++;
+            end
             else if (name == "comparator_offset") comparator_offset = first;
             else if (name == "ota_gain") begin
                 if (fields != 3) $fatal(1, "pesra_model: ota_gain needs an output and a gain: %s", line);
@@ -140,7 +170,6 @@ module pesra_model (
 
     // analog state
     real ramp = 0.0;
-    real last_step = 0.0;
     real held = 0.0;
     logic held_signal = 1'b0;
     int strobe_index = 0;
@@ -151,14 +180,11 @@ module pesra_model (
     initial fraction = 0.0;
 
     // strobe: the sample-and-hold tracks while its top plates are on vcm, and the comparator
-    // sees the ramp less the part of the last step that has not settled yet
+    // sees the ramp with what is left of the phi1 kick at its level
     always @(posedge clk) begin
         real seen, now;
         #STROBE_DELAY;
-        if (int_rst) begin
-            ramp = vbase;
-            last_step = 0.0;
-        end
+        if (int_rst) ramp = vbase;
         if (!sh_top_b && sel_vin) begin
             held = vin;
             held_signal = 1'b1;
@@ -169,7 +195,7 @@ module pesra_model (
         end
         if (!comp_en) strobe_index = 0;
         else begin
-            seen = ramp - residue * last_step;
+            seen = ramp + strobe_error_at(range_q, ramp - vbase);
             now = seen - held;
             comp = now > comparator_offset;
             if (comp) begin
@@ -188,10 +214,7 @@ module pesra_model (
 
     always @(negedge clk) begin
         #STEP_DELAY;
-        if (ramp_en && !int_rst) begin
-            last_step = step_at(ideal_at(range_q, trim_q), ramp - vbase);
-            ramp += last_step;
-        end
+        if (ramp_en && !int_rst) ramp += step_at(ideal_at(range_q, trim_q), ramp - vbase);
     end
 
     // a signal ramp that never trips leaves the integer code

@@ -56,7 +56,8 @@ module transfer_tb;
         lsb = (range_value ? 0.5 : 0.25) / 256;
         trim = dut.trim_measured[3:0];
 
-        $display("read %0d %.9e", dut.gain_count, dut.step_measured[range_value]);
+        $display("read %0d %.9e %0d", dut.gain_count, dut.step_measured[range_value],
+                 dut.strobe_count[range_value]);
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);

@@ -69,19 +69,53 @@ proc model::parameters {root ota ramp comparator} {
     set lines [list "vref $vref" "vbase $vbase" "trim_code [trim_code $root]"]
     lappend lines [format "step_025 %.9e" [expr {1e-3 * [one $steps step_025_mv]}]]
     lappend lines [format "step_050 %.9e" [expr {1e-3 * [one $steps step_050_mv]}]]
-    lappend lines [format "residue %.6e" [one $steps step_residue]]
     lappend lines [format "comparator_offset %.6e" [expr {1e-3 * [one $offset offset_mv]}]]
     foreach point [lsort -real -index 0 $table] {
         lappend lines [format "ota_gain %.3f %.4f" {*}$point]
     }
+    foreach point [strobe_errors $ramp] {
+        lappend lines [format "strobe_error %d %.6e %.6e" {*}$point]
+    }
     return [join $lines \n]
+}
+
+# The ramp deck's error of ramp - vbase at each judged strobe, as {range level error},
+# by range and rising level
+proc model::strobe_errors {ramp} {
+    set points {}
+    foreach line [split [runs::read_text $ramp] \n] {
+        if {![string match strobe_error* $line]} {
+            continue
+        }
+        if {![regexp {^strobe_error\s+([01])\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s*$} $line -> band level error]
+                || ![string is double -strict $level] || ![string is double -strict $error]} {
+            error "ramp: unreadable line '$line'"
+        }
+        lappend points [list $band $level $error]
+    }
+    set sorted [lsort -integer -index 0 [lsort -real -index 1 $points]]
+    foreach band {0 1} {
+        set levels {}
+        foreach point $sorted {
+            if {[lindex $point 0] == $band} {
+                lappend levels [lindex $point 1]
+            }
+        }
+        if {[llength $levels] < 2} {
+            error "ramp: [llength $levels] strobe errors in range $band, not two or more"
+        }
+        if {[llength [lsort -unique -real $levels]] != [llength $levels]} {
+            error "ramp: two strobe errors in range $band at one level"
+        }
+    }
+    return $sorted
 }
 
 # Block runs at the corner, and the parameter file that the model reads
 proc model::blocks {root header netlist folder} {
     set runs {}
-    foreach {name bench} {ota ota.sp ramp ramp.sp comparator comparator.sp} {
-        lappend runs [file join $folder $name] [decks::deck $root $header $netlist $bench "model block run: $bench"]
+    foreach {name bench params} {ota ota.sp {} ramp ramp.sp {swing 1} comparator comparator.sp {}} {
+        lappend runs [file join $folder $name] [decks::deck $root $header $netlist $bench "model block run: $bench" $params]
     }
     set failed [decks::run $runs]
     if {[llength $failed]} {
@@ -106,15 +140,17 @@ proc model::compile {root folder} {
 # The model's first line against its parameter file, so that a file it
 # failed to read can't pass for the nominal design
 proc model::check_read {text params range} {
-    if {![regexp -line {^read (\d+) (\S+)$} $text -> points step]} {
+    if {![regexp -line {^read (\d+) (\S+) (\d+)$} $text -> points step strobes]} {
         error "the model did not say what it read"
     }
     set lines [split [runs::read_text $params] \n]
     set expected [llength [lsearch -all $lines {ota_gain *}]]
+    set expected_strobes [llength [lsearch -all $lines "strobe_error $range *"]]
     set name [lindex {step_025 step_050} $range]
     set wanted [lindex [lsearch -inline $lines "$name *"] 1]
-    if {$points != $expected || abs($step - $wanted) > 1e-6 * abs($wanted)} {
-        error "the model read $points gain points and a step of $step V, not $expected and $wanted V"
+    if {$points != $expected || $strobes != $expected_strobes || abs($step - $wanted) > 1e-6 * abs($wanted)} {
+        error "the model read $points gain points, $strobes strobe errors and a step of $step V,\
+            not $expected, $expected_strobes and $wanted V"
     }
 }
 

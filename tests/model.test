@@ -56,7 +56,7 @@ proc numbers {first last} {
 # What the model prints for a bisection of the 0.25 V range: the parameters
 # it read, then one line a transition, numbered as given
 proc model_output {numbers} {
-    set lines [list "read 2 9.700000000e-04"]
+    set lines [list "read 2 9.700000000e-04 0"]
     foreach code $numbers {
         lappend lines [format "transition %d %.9f" $code [expr {0.25 + ($code - 0.5) * 0.25 / 256}]]
     }
@@ -117,9 +117,23 @@ proc agreement_run {fullscale transistors model} {
     return $result
 }
 
-test model-steps {steps, residue and offset are taken in volts} -body {
-    lrange [parameters model_ota.txt] 3 6
-} -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {residue 2.132250e-01} {comparator_offset -1.050500e-04}}
+test model-steps {steps and offset are taken in volts} -body {
+    lrange [parameters model_ota.txt] 3 5
+} -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {comparator_offset -1.050500e-04}}
+
+test model-strobe-errors {strobe errors are kept by range and rising level, whatever order the deck printed them in} -body {
+    lsearch -all -inline [parameters model_ota.txt] {strobe_error *}
+} -result {{strobe_error 0 1.000000e-03 -7.000000e-06} {strobe_error 0 2.000000e-03 3.000000e-06} {strobe_error 1 2.000000e-03 5.000000e-06} {strobe_error 1 4.000000e-03 -2.000000e-06}}
+
+test model-strobe-missing {a ramp log with one range's strobe errors missing stops the bench} -body {
+    set log [makeFile "step_025_mv = 0.97\nstep_050_mv = 1.95\nstrobe_error 0 1e-3 1e-6 1e-6 0\nstrobe_error 0 2e-3 1e-6 1e-6 0" ramp_one_range.txt]
+    model::strobe_errors $log
+} -returnCodes error -result {ramp: 0 strobe errors in range 1, not two or more}
+
+test model-strobe-garbled {a strobe error line that does not read stops the bench} -body {
+    set log [makeFile "strobe_error 0 1e-3 nan-ish 1e-6 0" ramp_garbled.txt]
+    model::strobe_errors $log
+} -returnCodes error -result {ramp: unreadable line 'strobe_error 0 1e-3 nan-ish 1e-6 0'}
 
 test model-gain-order {the gain table rises in output, with both edge points in place} -body {
     set table [lsearch -all -inline [parameters model_ota.txt] {ota_gain *}]
@@ -165,11 +179,12 @@ test model-range {only the two full scales have a range} -body {
 
 test model-read-check {a model that read no gain points is caught} -body {
     set params [makeFile "step_025 9.7e-04\nstep_050 1.9e-03\nota_gain 0.2 80\nota_gain 0.8 85" read.params]
-    list [catch {model::check_read "read 2 9.700000000e-04" $params 0}] \
-        [catch {model::check_read "read 0 9.700000000e-04" $params 0}] \
-        [catch {model::check_read "read 2 1.953125000e-03" $params 1}] \
+    list [catch {model::check_read "read 2 9.700000000e-04 0" $params 0}] \
+        [catch {model::check_read "read 0 9.700000000e-04 0" $params 0}] \
+        [catch {model::check_read "read 2 1.953125000e-03 0" $params 1}] \
+        [catch {model::check_read "read 2 9.700000000e-04 3" $params 0}] \
         [catch {model::check_read "transition 1 0.25" $params 0}]
-} -result {0 1 1 1}
+} -result {0 1 1 1 1}
 
 test model-transitions {transitions 1 to 255 are kept in order, each with its own level} -body {
     set levels [transitions [numbers 1 255]]
