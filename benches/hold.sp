@@ -41,7 +41,7 @@ vsel_vin_b sel_vin_b 0 {vdd}
 vramp_en ramp_en 0 0
 
 * blocks, with the wires of the analog top
-xclockgen clk ramp_en comp_en phi1 phi1_b phi1e phi2 phi2e clkc avdd 0 clockgen
+xclockgen clk ramp_en comp_en ibias phi1 phi1_b phi1e phi2 phi2e clkc avdd 0 clockgen
 xsample_hold vin vrefs ramp vbase vcm sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b
 + sh_ramp sh_ramp_b inp inn avdd 0 sample_hold
 xcomparator inp inn clkc comp avdd 0 comparator

@@ -49,7 +49,7 @@ vvrefs vrefs_source 0 0.27
 rvrefs vrefs_source vrefs 10k
 
 * blocks
-xclockgen clk ramp_en comp_en phi1 phi1_b phi1e phi2 phi2e clkc avdd 0 clockgen
+xclockgen clk ramp_en comp_en ibias phi1 phi1_b phi1e phi2 phi2e clkc avdd 0 clockgen
 xdut vref vbase ramp sum phi1 phi1_b phi1e phi2 phi2e int_rst int_rst_b range range_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b pb_tail pb_out avdd 0 integrator
 xsample_hold vin vrefs ramp vbase vcm sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b

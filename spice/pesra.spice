@@ -4,7 +4,7 @@
 + sh_ramp sh_ramp_b int_rst int_rst_b ramp_en comp_en range range_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b comp avdd avss
 xbias ibias pb_tail pb_out vcm avdd avss bias
-xclockgen clk ramp_en comp_en phi1 phi1_b phi1e phi2 phi2e clkc avdd avss clockgen
+xclockgen clk ramp_en comp_en ibias phi1 phi1_b phi1e phi2 phi2e clkc avdd avss clockgen
 xintegrator vref vbase ramp sum phi1 phi1_b phi1e phi2 phi2e int_rst int_rst_b range range_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b pb_tail pb_out avdd avss integrator
 xsample_hold vin vrefs ramp vbase vcm sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b
