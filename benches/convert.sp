@@ -13,6 +13,15 @@
 set wr_singlescale
 set wr_vecnames
 run
+
+* accepted time points and CPU seconds a simulated clock of 1 us. ngspice keeps its CPU time to
+* itself, so tclsh reads it from /proc. ngspice's shell command strips quotes and braces and
+* expands dollar signs itself, so the Tcl line has none of its own: $$ is ngspice's process.
+let clocks = time[length(time) - 1] / 1u
+let points_per_clock = length(time) / clocks
+print points_per_clock
+shell echo puts [list cpu_per_clock [format %c 61] [expr [lindex [split [read [open /proc/$$/stat]]] 13] / 100.0 / $&clocks + [lindex [split [read [open /proc/$$/stat]]] 14] / 100.0 / $&clocks]] | tclsh
+
 let ramp = xdut.ramp
 let inp = xdut.inp
 let inn = xdut.inn
