@@ -5,7 +5,8 @@ RUNS := build/signoff/runs
 
 # crossings: name and corner arguments
 CROSSINGS := slow_high slow_hot fast_low slow_bcs fast_wcs
-CROSSING_ARGS := ota loop ramp comparator hold --samples 0 -j 2
+CROSSING_ARGS := ota loop ramp comparator hold clockgen --samples 0 -j 2
+CONVERT_ARGS := convert --at fullscale=0.5 --at code=250
 RUN_ARGS_crossing_slow_high := $(CROSSING_ARGS) --corner slow_cold --at vdd=1.32
 RUN_ARGS_crossing_slow_hot := $(CROSSING_ARGS) --corner slow_cold --at temp=85
 RUN_ARGS_crossing_fast_low := $(CROSSING_ARGS) --corner fast_hot --at vdd=1.08
@@ -13,13 +14,20 @@ RUN_ARGS_crossing_slow_bcs := $(CROSSING_ARGS) --corner slow_bcs
 RUN_ARGS_crossing_fast_wcs := $(CROSSING_ARGS) --corner fast_wcs
 RUN_ARGS_crossing_locked := hold --corner tt,slow_cold,fast_hot -j 2
 
+# whole converter at each crossing: 5 then 250 LSB in the 0.5 V range, up to 0.75 V
+RUN_ARGS_convert_slow_high := $(CONVERT_ARGS) --corner slow_cold --at vdd=1.32
+RUN_ARGS_convert_slow_hot := $(CONVERT_ARGS) --corner slow_cold --at temp=85
+RUN_ARGS_convert_fast_low := $(CONVERT_ARGS) --corner fast_hot --at vdd=1.08
+RUN_ARGS_convert_slow_bcs := $(CONVERT_ARGS) --corner slow_bcs
+RUN_ARGS_convert_fast_wcs := $(CONVERT_ARGS) --corner fast_wcs
+
 # design runs
 RUN_ARGS_settle := settle --corner slow_cold
 RUN_ARGS_overrange := overrange --corner tt
 RUN_ARGS_droop := hold --corner fast_hot --at target=0.1,0.65 --at strobes=400 -j 2
 RUN_ARGS_untrimmed := ramp --corner tt --samples 10 --at trim_b0=0 --at trim_b1=0 --at trim_b2=0 --at trim_b3=1 -j 2
 
-CROSSING_RUNS := $(CROSSINGS:%=crossing_%) crossing_locked
+CROSSING_RUNS := $(CROSSINGS:%=crossing_%) crossing_locked $(CROSSINGS:%=convert_%)
 
 .PHONY: crossings design-runs
 
@@ -45,6 +53,7 @@ $(RUNS)_long.rc: $(RUNS_CONFIG) $(NETLISTS) build/layout/integrator_pex.spice bu
 	( $(call runs_sim,settle) ) & ( $(call runs_sim,overrange) ) & wait
 	cat $(RUNS)_settle.rc $(RUNS)_overrange.rc > $@
 
-$(CROSSING_RUNS:%=$(RUNS)_%.rc): benches/ota.sp benches/loop.sp benches/ramp.sp benches/comparator.sp benches/hold.sp
+$(CROSSING_RUNS:%=$(RUNS)_%.rc): benches/ota.sp benches/loop.sp benches/ramp.sp benches/comparator.sp benches/hold.sp benches/clockgen.sp
+$(CROSSINGS:%=$(RUNS)_convert_%.rc): benches/convert.sp benches/converter.spice build/verilator/pesra_ctrl.so
 $(RUNS)_droop.rc: benches/hold.sp
 $(RUNS)_untrimmed.rc: benches/ramp.sp

@@ -377,10 +377,16 @@ variable runs::crossing_figures {
     loop unity_gain_mhz min "Loop unity-gain frequency" "at least 2.5 MHz (architecture)" {min 2.5} "%.2f MHz"
     ramp step_ratio last "Step ratio of the ranges" "1.98 to 2.02 (specification)" {min 1.98 max 2.02} "%.4f"
     ramp settle_ns last "Step settling to 1 %" "at most 500 ns (architecture)" {max 500} "%.0f ns"
-    ramp gain_025 last "Gain error from the mean step, trim code 7, 0.25 V range" "-1.5 to 1.5 % FS (specification)" {min -1.5 max 1.5} "%+.3f %%"
-    ramp gain_050 last "Gain error from the mean step, trim code 7, 0.5 V range" "-1.5 to 1.5 % FS (specification)" {min -1.5 max 1.5} "%+.3f %%"
-    ramp strobe_delay_ns last "Strobe after phi1" "at least 20 ns (architecture)" {min 20} "%.1f ns"
+    ramp gain_025 last "Gain error from the mean step, committed trim code, 0.25 V range" "-1.5 to 1.5 % FS (specification)" {min -1.5 max 1.5} "%+.3f %%"
+    ramp gain_050 last "Gain error from the mean step, committed trim code, 0.5 V range" "-1.5 to 1.5 % FS (specification)" {min -1.5 max 1.5} "%+.3f %%"
+    ramp strobe_residue_lsb10 last "Ramp and vbase at the strobe against the end of phi1, first 64 steps of each range" "within 0.1 LSB10 (architecture)" {max 0.1} "%.3f LSB10"
     ramp vbase_strobe_mv last "vbase disturbance at the strobe" "reported" {} "%.3f mV"
+    clockgen strobe_delay_ns last "Strobe after the rising clock edge" "150 to 440 ns (architecture)" {min 150 max 440} "%.0f ns"
+    clockgen gap12_ps last "Gap from phi1 low to phi2e rising, at 0.1 of the supply" "positive (architecture)" {min 0} "%.0f ps"
+    clockgen gap21_ps last "Gap from phi2 low to phi1e rising, at 0.1 of the supply" "positive (architecture)" {min 0} "%.0f ps"
+    clockgen lead1_fall_ps last "phi1e falling ahead of phi1" "positive (architecture)" {min 0} "%.0f ps"
+    clockgen lead2_fall_ps last "phi2e falling ahead of phi2" "positive (architecture)" {min 0} "%.0f ps"
+    clockgen past_rail_mv last "Largest excursion of a clockgen node past a rail" "reported" {} "%.1f mV"
     comparator offset_mv last "Comparator offset" "within 10 mV (architecture, 3 sigma)" {min -10 max 10} "%.2f mV"
     comparator decision_ns last "Comparator decision at 1 mV overdrive" "reported" {} "%.1f ns"
     comparator noise_uv last "Comparator noise, estimate from .noise" "60 uV rms (architecture), reported" {} "%.0f uV"
@@ -390,6 +396,9 @@ variable runs::crossing_figures {
     hold top_settle_uv last "Top plates inp - inn at the hold after a full-scale kick" "within 98 uV, 0.1 LSB of the 0.25 V range (architecture)" {min -97.7 max 97.7} "%.1f uV"
     hold bottom_settle_uv last "Bottom plate from vrefs at the hold" "within 98 uV, 0.1 LSB of the 0.25 V range (architecture)" {min -97.7 max 97.7} "%.1f uV"
     hold pedestal_uv last "inp - inn over the first five strobes" "reported" {} "%.1f uV"
+    convert failures last "Failed conversions, 5 then 250 LSB in the 0.5 V range" "0 (specification)" {max 0} "%.0f"
+    convert points_per_clock last "Accepted time points a clock of the whole converter" "at most 450 at tt (architecture)" {} "%.0f"
+    convert cpu_per_clock last "CPU a clock of the whole converter" "at most 1.2 s (architecture)" {} "%.2f s"
 }
 
 # Figures of one bench folder, with each range's gain error from its mean step
@@ -415,7 +424,7 @@ proc runs::crossing_rows {names} {
         set run [run $name]
         foreach {bench figure how label limit bounds format} $crossing_figures {
             foreach folder [points $run $bench] {
-                set value [pick [bench_figures $folder] $figure $how]
+                set value [pick [folder_figures $folder] $figure $how]
                 set failure [log_failure [file join $folder run.log]]
                 lappend rows [list $label $limit [corner $folder] [result $value $format $bounds $failure] "``[dict get $run command]``"]
             }
