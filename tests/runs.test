@@ -174,6 +174,20 @@ test untrimmed {mean, spread and extremes of both ranges, with unequal samples i
         [figure $backward gain_error_050_min_pct]
 } -result {1 1 1 0.8000 0.8000 -0.2000}
 
+test untrimmed-last {a step printed twice is taken from its last line} -body {
+    set twice [makeFile "step_025_mv = 0.5\nstep_050_mv = 1.0\nstep_025_mv = [expr {0.9765625 / 1.004}]\nstep_050_mv = [expr {1.953125 / 0.998}]" twice.log]
+    set other [makeFile "step_025_mv = [expr {0.9765625 / 1.002}]\nstep_050_mv = [expr {1.953125 / 1.0}]" other.log]
+    set result [runs::untrimmed [dict create a $twice b $other]]
+    list [near [figure $result gain_error_025_max_pct] 0.4 1e-4] \
+        [near [figure $result gain_error_050_min_pct] -0.2 1e-4]
+} -result {1 1}
+
+test bench-figures-last {the gain of a bench run comes from the last step printed} -body {
+    set folder [makeDirectory bench]
+    makeFile "step_025_mv = 0.5\nstep_025_mv = [expr {0.9765625 / 1.004}]" run.log $folder
+    near [dict get [runs::bench_figures $folder] gain_025] 0.4 1e-4
+} -result 1
+
 test untrimmed-missing {a sample without a step must fail} -body {
     set bad [makeFile "step_025_mv = 0.97" bad.log]
     runs::untrimmed [dict create a $bad]
