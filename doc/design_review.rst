@@ -259,3 +259,57 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
        0.2 V at fast_hot, so ``ota_gain`` misses there (51.7 to 58.1 dB at tt); a fault of the
        sign-off configuration.
 
+
+Slips in the measurements
+-------------------------
+
+Each measurement's tests must catch a factor of 2 or a swapped edge or sign. These slips were
+applied one at a time to copies of the Tcl measurements, and each made ``tclsh tests/all.tcl``
+fail (exit 1) with the tests named. The unpatched copy passed every test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - File
+     - Slip
+     - Failing tests
+   * - ``measure.tcl``
+     - The decision read on the next rising clk edge instead of the falling one.
+     - ``read-falling-edge`` (comp changes between the two edges)
+   * - ``measure.tcl``
+     - Staircase levels read before the rising edges instead of the falling ones.
+     - ``read-settled-levels`` (the ramp moves before the edge)
+   * - ``measure.tcl``
+     - Time running backwards accepted (the ``previous`` update dropped).
+     - ``time-backwards``
+   * - ``measure.tcl``
+     - A one-row file accepted as a waveform.
+     - ``one-row``
+   * - ``figures.tcl``
+     - A failed conversion not counted in ``failures``.
+     - ``convert-failures``, ``convert-failures-missing``
+   * - ``trim.tcl``
+     - The mean of the two ranges' gain errors not halved.
+     - ``trim-run-mean``, ``trim-run-negative``
+   * - ``model.tcl``
+     - The trim bits weighted in reverse (code 5 read as 10).
+     - ``model-trim-bits``
+   * - ``model.tcl``
+     - The transition numbering off by one.
+     - ``model-transitions``, ``model-transitions-from-zero``, ``model-transitions-gap``,
+       ``model-transitions-short``
+   * - ``model.tcl``
+     - A figure printed several times accepted, and the first value taken.
+     - ``model-figure-twice``
+   * - ``runs.tcl``
+     - The first of several printed steps taken instead of the last, in the untrimmed gain and
+       in a bench's figures.
+     - ``untrimmed-last``, ``bench-figures-last``
+   * - ``agreement.tcl``
+     - The sign of ``fraction_diff_lsb`` reversed.
+     - ``agreement-run-above``, ``agreement-run-below``
+   * - ``flow/reports.tcl``
+     - Violations counted from the whole log rather than the part before "Complete detail
+       routing".
+     - ``route-after-completion``
