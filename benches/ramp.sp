@@ -44,8 +44,12 @@ vint_rst int_rst 0 pwl(0 {vdd} 4.002u {vdd} 4.004u 0 70.002u 0 70.004u {vdd} 74.
 vint_rst_b int_rst_b 0 pwl(0 0 4.002u 0 4.004u {vdd} 70.002u {vdd} 70.004u 0 74.002u 0 74.004u {vdd})
 vramp_en ramp_en 0 pwl(0 0 5.002u 0 5.004u {vdd} 69.002u {vdd} 69.004u 0
 + 75.002u 0 75.004u {vdd} 139.002u {vdd} 139.004u {swing*vdd})
-vcomp_en comp_en 0 pwl(0 0 4.002u 0 4.004u {vdd} 69.002u {vdd} 69.004u 0
+vcomp_en comp_en_source 0 pwl(0 0 4.002u 0 4.004u {vdd} 69.002u {vdd} 69.004u 0
 + 74.002u 0 74.004u {vdd} 139.002u {vdd} 139.004u {swing*vdd})
+
+* strobes off for the settled run
+vstrobes strobes 0 1
+bcomp_en comp_en 0 v = v(comp_en_source) * v(strobes)
 vtrim0 trim0 0 {trim_b0 * vdd}
 vtrim1 trim1 0 {trim_b1 * vdd}
 vtrim2 trim2 0 {trim_b2 * vdd}
@@ -143,54 +147,108 @@ let inn_strobe_mv = 1000 * abs(inn_strobe - inn_settled)
 print vbase_strobe_mv inn_strobe_mv
 
 * Error of the ramp and of vbase at each judged strobe, 2 ns before clkc rises, against their
-* values 5 ns before phi1e falls, where both have settled from the phi1 edge and the comparator
-* has decided. The model takes the error of ramp - vbase, as the comparator sees it, against
-* the settled level; the row takes the larger of the two errors in LSB10 of the range.
-let judged = 0
-let worst = 0
-let delay_min = 1
-let delay_max = 0
-let last_clock = 138 + 153 * swing
-let k = 6
-while k <= last_clock
-  let band = -1
-  if k >= 6 and k <= 68
-    let band = 0
-  end
-  if k >= 76 and k <= 138
-    let band = 1
-  end
-  if k = 140 or k = 141
-    let band = 0
-  end
-  if k >= 166
-    let phase = k - 166 - 30 * floor((k - 166) / 30)
-    if phase = 1 or phase = 2
+* settled values 5 ns before phi1e falls. The comparator's own kick as it decides takes longer
+* than the rest of phi1 to die away in the loop, and it does not bear on that decision, so the
+* settled values come from a second run of the same converter with the strobes held off. The
+* model takes the error of ramp - vbase, as the comparator sees it, against the settled level;
+* the row takes the larger of the two errors in LSB10 of the range.
+if swing > 0.5
+  let judged = 0
+  let delay_min = 1
+  let delay_max = 0
+  let clock_of = vector(400) * 0
+  let band_of = vector(400) * 0
+  let ramp_of = vector(400) * 0
+  let base_of = vector(400) * 0
+  let failed = 0
+  let k = 6
+  while k <= 291
+    let band = -1
+    if k >= 6 and k <= 68
       let band = 0
     end
-    if phase = 4 or phase = 5
+    if k >= 76 and k <= 138
       let band = 1
     end
+    if k = 140 or k = 141
+      let band = 0
+    end
+    if k >= 166
+      let phase = k - 166 - 30 * floor((k - 166) / 30)
+      if phase = 1 or phase = 2
+        let band = 0
+      end
+      if phase = 4 or phase = 5
+        let band = 1
+      end
+    end
+    if band >= 0
+      let edge = k * 1u
+      let edge_end = edge + 0.6u
+      let ts = -1
+      let te = -1
+      meas tran ts when clkc = $&half rise=1 from=$&edge to=$&edge_end
+      meas tran te when phi1e = $&half fall=1 from=$&edge to=$&edge_end
+      if ts < edge or te < ts
+        echo "error: no strobe before the end of phi1 in clock $&k"
+        let failed = 1
+      else
+        let before = ts - 2n
+        meas tran ramp_s find ramp at=$&before
+        meas tran base_s find v(vbase) at=$&before
+        let clock_of[judged] = k
+        let band_of[judged] = band
+        let ramp_of[judged] = ramp_s
+        let base_of[judged] = base_s
+        let delay = ts - edge - 1n
+        if delay < delay_min
+          let delay_min = delay
+        end
+        if delay > delay_max
+          let delay_max = delay
+        end
+        let judged = judged + 1
+      end
+    end
+    let k = k + 1
   end
-  if band >= 0
+  let strobe_delay_min_ns = 1e9 * delay_min
+  let strobe_delay_max_ns = 1e9 * delay_max
+  print strobe_delay_min_ns strobe_delay_max_ns
+
+  set first = $curplot
+  alter vstrobes dc = 0
+  run
+  let half = v(avdd)[0] / 2
+  let ramp = v(xdut.ramp)
+  let phi1e = v(xdut.phi1e)
+  let clkc_high = vecmax(v(xdut.clkc))
+  let settled_failed = 0
+  if clkc_high > half
+    echo "error: the settled run strobed the comparator"
+    let settled_failed = 1
+  end
+  let worst = 0
+  let count = 0
+  let j = 0
+  let judged_count = {$first}.judged
+  let strobed_failed = {$first}.failed
+  while j < judged_count
+    let k = {$first}.clock_of[j]
+    let band = {$first}.band_of[j]
     let edge = k * 1u
     let edge_end = edge + 0.6u
-    let ts = -1
     let te = -1
-    meas tran ts when clkc = $&half rise=1 from=$&edge to=$&edge_end
     meas tran te when phi1e = $&half fall=1 from=$&edge to=$&edge_end
-    if ts < edge or te < ts
-      echo "error: no strobe before the end of phi1 in clock $&k"
-      let worst = 1e9
+    if te < edge
+      echo "error: no end of phi1 in clock $&k of the settled run"
+      let settled_failed = 1
     else
-      let before = ts - 2n
       let settle_at = te - 5n
-      meas tran ramp_s find ramp at=$&before
-      meas tran base_s find v(vbase) at=$&before
       meas tran ramp_e find ramp at=$&settle_at
       meas tran base_e find v(vbase) at=$&settle_at
-      let ramp_err = ramp_s - ramp_e
-      let base_err = base_s - base_e
+      let ramp_err = {$first}.ramp_of[j] - ramp_e
+      let base_err = {$first}.base_of[j] - base_e
       let seen_err = ramp_err - base_err
       let level = ramp_e - base_e
       let lsb10 = 0.25 / 1024
@@ -201,28 +259,18 @@ while k <= last_clock
       if size > worst
         let worst = size
       end
-      let delay = ts - edge - 1n
-      if delay < delay_min
-        let delay_min = delay
-      end
-      if delay > delay_max
-        let delay_max = delay
-      end
       echo "strobe_error $&band $&level $&seen_err $&ramp_err $&base_err"
-      let judged = judged + 1
+      let count = count + 1
     end
+    let j = j + 1
   end
-  let k = k + 1
-end
-let strobe_count = judged
-let expected = 126 + 22 * swing
-if strobe_count = expected
-  let strobe_residue_lsb10 = worst
-  let strobe_delay_min_ns = 1e9 * delay_min
-  let strobe_delay_max_ns = 1e9 * delay_max
-  print strobe_count strobe_residue_lsb10 strobe_delay_min_ns strobe_delay_max_ns
-else
-  echo "Error: $&strobe_count strobes judged, not $&expected"
+  let strobe_count = count
+  if strobe_count = 148 and strobed_failed = 0 and settled_failed = 0
+    let strobe_residue_lsb10 = worst
+    print strobe_count strobe_residue_lsb10
+  else
+    echo "Error: $&strobe_count strobes judged, not 148"
+  end
 end
 .endc
 

@@ -169,6 +169,22 @@ signoff did not see that the convert deck uses its code
    the check reads only the first word after ``=``. The deck writes those expressions without
    spaces.
 
+Ramp control section ran without its swing
+   The first ramp deck with a full swing judged only the strobes of the two 64-step ramps. A
+   ``.param`` is not a vector in the ``.control`` section, so ``swing`` read as zero there and
+   the loop stopped at clock 138. The deck now passes it with ``.csparam``, and it fails unless
+   it judged exactly the number of strobes that its swing gives.
+
+Strobe error read against a kicked level
+   With the strobe moved to about 300 ns into phi1, the ramp bench gave a strobe residue of
+   0.653 LSB10 at tt (0.673 at slow_cold, 1.086 at fast_hot), worst near 0.056 V above vbase.
+   Runs with the comparator's clock tied low showed the ramp settled to 4 uV well before the
+   strobe, so the error came after it. The comparator's kick as it decides (1 to 2 mV on the
+   ramp, 0.3 to 0.5 mV on vbase) rings out in the loop over more than the 195 ns left of phi1,
+   and the reference level at the end of phi1 carried its tail. That tail does not bear on the
+   decision that caused it. The settled levels now come from a second run of the same
+   converter with the strobes held off, and the error at each strobe is read against them.
+
 Whole-converter runs cut off at 30 minutes
    A transfer run of about 500 clocks passed the default bench time-out. The converter benches
    now allow 100 minutes.
