@@ -1,5 +1,5 @@
 comparator: offset, decision time, kickback, residue, leakage, power and noise on held plates, and the threshold in the converter
-.param vbase=0.2 vheld=0.75
+.param vbase=0.2 vheld=0.75 vstep=0
 
 * supplies: the load inverter and the bias on their own, so that power_uw is the comparator's
 vdd avdd 0 {vdd}
@@ -23,7 +23,7 @@ vbn basesrc 0 dc {vbase}
 rbn basesrc base 1k
 xchp inp ramp cap_cmim w=25.8u l=25.8u
 xchn inn base cap_cmim w=25.8u l=25.8u
-.ic v(inp)={vheld} v(inn)={vheld}
+.ic v(inp)={vheld + vstep} v(inn)={vheld}
 
 xdut inp inn clkc comp avdd 0 comparator
 
@@ -209,14 +209,21 @@ print kick_mv
 rusage cputime
 destroy
 
-* Net charge that the strobes leave on the held plates: the drift of inp - inn over four strobes
-* at a steady level, near the trip point and far from it. The tolerances resolve a fraction of a
-* microvolt on the plates. Leakage is the larger drift of one plate far below, on 1 pF.
-option reltol=1e-6 abstol=1e-15 vntol=1e-9
+* Net charge that the strobes leave on the held plates, near the trip point and far from it. Each
+* level runs twice over the same four clocks, once strobed and once with clkc held low, and the
+* residue is the difference of the two drifts of inp - inn, a decision. Gate and junction leakage
+* of the plates is in both runs and drops out. The quiet run starts from the operating point at
+* its level with inp - inn already held, because the tail floats while clkc is low: stepped like
+* the strobed run, it creeps up for microseconds and drags the gates through the pair's
+* capacitance by more than the leakage. The tolerances resolve a fraction of a microvolt.
+* Leakage is the larger drift of one plate in the strobed run far below, on 1 pF.
 setplot const
 let residue_near = 0
 let residue_far = 0
+let idle_drift = 0
 let leakage = 0
+let strobed_drift = 0
+let quiet_drift = 0
 let run = 0
 while run < 4
   if run = 0
@@ -231,18 +238,14 @@ while run < 4
   if run = 3
     let level = base + 30m
   end
+
+  option reltol=1e-6 abstol=1e-15 vntol=1e-9
   alter @vbp[pwl] = [ 0 $&base 20n $&base 22n $&level 700n $&level 702n $&level ]
   tran 5n 5.3u
   let held_difference = v(inp) - v(inn)
   meas tran before find held_difference at=1.298u
   meas tran after find held_difference at=5.298u
-  let drift = abs(after - before)/4
-  if run < 2 and drift > residue_near
-    let residue_near = drift
-  end
-  if run > 1 and drift > residue_far
-    let residue_far = drift
-  end
+  let strobed_drift = after - before
   if run = 2
     meas tran pbefore find v(inp) at=1.298u
     meas tran pafter find v(inp) at=5.298u
@@ -251,14 +254,43 @@ while run < 4
     let leakage = 1p*max(abs(pafter - pbefore), abs(nafter - nbefore))/4u
   end
   destroy
+
+  let step = level - base
+  alterparam vstep = $&step
+  reset
+  option reltol=1e-6 abstol=1e-15 vntol=1e-9
+  save v(inp) v(inn)
+  alter @vbp[pwl] = [ 0 $&level 20n $&level ]
+  alter @vck[pulse] = [ 0 0 300n 1n 1n 199n 1u ]
+  tran 5n 5.3u
+  let held_difference = v(inp) - v(inn)
+  meas tran before find held_difference at=1.298u
+  meas tran after find held_difference at=5.298u
+  let quiet_drift = after - before
+  destroy
+  alterparam vstep = 0
+  reset
+  save v(clkc) v(comp) v(inp) v(inn) v(xdut.op) v(xdut.tc) i(vdd)
+
+  let drift = abs(strobed_drift - quiet_drift)/4
+  if run < 2 and drift > residue_near
+    let residue_near = drift
+  end
+  if run > 1 and drift > residue_far
+    let residue_far = drift
+  end
+  if abs(quiet_drift)/4 > idle_drift
+    let idle_drift = abs(quiet_drift)/4
+  end
   let run = run + 1
 end
 option reltol=1e-5 abstol=1e-12 vntol=1e-6
 let residue_near_uv = residue_near*1e6
 let residue_far_uv = residue_far*1e6
 let residue_uv = max(residue_near_uv, residue_far_uv)
+let idle_drift_uv = idle_drift*1e6
 let leakage_pa = leakage*1e12
-print residue_near_uv residue_far_uv residue_uv leakage_pa
+print residue_near_uv residue_far_uv residue_uv idle_drift_uv leakage_pa
 rusage cputime
 set integration = "$&tintegration"
 set tail_halfway = "$&tcmid"

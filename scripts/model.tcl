@@ -64,12 +64,14 @@ proc model::parameters {root ota ramp comparator} {
     }
 
     set steps [runs::log_figures $ramp]
-    set offset [runs::log_figures $comparator]
+    set comparator_figures [runs::log_figures $comparator]
 
     set lines [list "vref $vref" "vbase $vbase" "trim_code [trim_code $root]"]
     lappend lines [format "step_025 %.9e" [expr {1e-3 * [one $steps step_025_mv]}]]
     lappend lines [format "step_050 %.9e" [expr {1e-3 * [one $steps step_050_mv]}]]
-    lappend lines [format "comparator_offset %.6e" [expr {1e-3 * [one $offset offset_mv]}]]
+    # The threshold on the sample-and-hold and integrator, not the offset on ideal plates,
+    # because the strobe kick moves it by a few millivolts in the converter
+    lappend lines [format "comparator_offset %.6e" [expr {1e-3 * [one $comparator_figures threshold_mv]}]]
     foreach point [lsort -real -index 0 $table] {
         lappend lines [format "ota_gain %.3f %.4f" {*}$point]
     }

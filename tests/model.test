@@ -117,9 +117,14 @@ proc agreement_run {fullscale transistors model} {
     return $result
 }
 
-test model-steps {steps and offset are taken in volts} -body {
+test model-steps {steps and the comparator's threshold in the converter are taken in volts} -body {
     lrange [parameters model_ota.txt] 3 5
-} -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {comparator_offset -1.050500e-04}}
+} -result {{step_025 9.728828125e-04} {step_050 1.946595313e-03} {comparator_offset 3.212500e-03}}
+
+test model-threshold-missing {a comparator log with the offset on ideal plates alone stops the bench} -body {
+    set path [makeFile "offset_mv = -0.105\n" comparator_offset_only.log]
+    model::parameters $root [cases model_ota.txt] [cases model_ramp.txt] $path
+} -returnCodes error -result {the block run printed 0 values of threshold_mv, not one}
 
 test model-strobe-errors {strobe errors are kept by range and rising level, whatever order the deck printed them in} -body {
     lsearch -all -inline [parameters model_ota.txt] {strobe_error *}
