@@ -103,13 +103,13 @@ C {lab_pin.sym} 980 300 0 0 {name=l55 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 1020 270 0 1 {name=l56 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1020 300 0 1 {name=l57 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1020 330 0 1 {name=l58 sig_type=std_logic lab=avss}
-C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=CI1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=CI1 model=cap_cmim w=12.65e-6 l=12.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -590 0 1 {name=l59 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1000 -530 0 1 {name=l60 sig_type=std_logic lab=avss}
-C {sg13g2_pr/cap_cmim.sym} 1200 -560 0 0 {name=CI2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -560 0 0 {name=CI2 model=cap_cmim w=12.65e-6 l=12.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -590 0 1 {name=l61 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1200 -530 0 1 {name=l62 sig_type=std_logic lab=avss}
-T {150 fF each: they set the noise, and most of the power} 1000 -480 0 0 0.2 0.2 {}
+T {242 fF each, 1.6 times the first 150 fF, for 60 uV of noise: they set the noise and most of the power} 1000 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -560 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -560 0 0 {name=l63 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1620 -590 0 1 {name=l64 sig_type=std_logic lab=avdd}
