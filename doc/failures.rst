@@ -140,6 +140,39 @@ Noise referred through the bench network
    The first .noise figure was far too high, because it was referred through the bench's
    100 kOhm and 1 pF input network. The input resistors are shorted for the noise run.
 
+Comparator noise and power at fast_hot with larger integration capacitors
+   With CI grown from 10 to 12.65 um square (242 fF) the noise estimate came to 65.7, 56.6 and
+   69.1 uV at tt, slow_cold and fast_hot against 60 uV, and the power to 0.625 uW at fast_hot
+   against 0.6 uW. The noise falls only with the square root of CI while the charge of a
+   strobe grows with it, and fast_hot is worst for both: kT is higher, gm/ID lower and the
+   supply 1.32 V. The same run left 1.18 uV a decision on the held plates at tt with inp far
+   below inn. The conducting input device stays inverted for the rest of the strobe, with its
+   channel near the tail level of about 0.23 V, and its gate tunnels into it. We kept this
+   size, because none of the sizes below did better on all three at once.
+
+Larger tail capacitor raised the noise
+   CT at 32.9 um square, with CI at 12.65 um, gave 68.2, 59.5 and 73.6 uV, 0.49 to 0.67 uW and
+   2.8 uV of residue at tt. The larger capacitor keeps the pair in strong inversion for longer,
+   so gm/ID is lower, and it takes more charge a strobe. After the decision the tail also sits
+   lower, so the conducting gate tunnels more. CT went back to 26 um.
+
+Wider input pair leaked into the held plates
+   At 20u/0.25u the noise was 59.7 uV at tt but 66.3 uV at fast_hot, the power 0.61 uW there,
+   and the residue 1.6 uV at tt and 5.5 uV at fast_hot. The leakage of a held plate far below
+   the other doubled to 89 pA at fast_hot. Both the overlap leakage and the part of it that a
+   strobe interrupts scale with the gate width. The pair went back to 10u.
+
+No size met noise and power together at fast_hot
+   Beyond those three we tried short input devices (10u and 20u at 0.13u, 10u at 0.18u), a
+   longer tail switch, smaller tail capacitors and other latch PMOS sizes, each at tt and
+   fast_hot with CI near 12.65 um. The best noise at 0.6 uW and fast_hot was 62.7 uV, with
+   M11 at 0.3u/4u, which starves the pair into weak inversion. It then took 141 ns to decide at
+   slow_cold, more than the 60 ns that the strobe_delay row leaves before the falling edge
+   (3 um still took 118 ns). CT of 20 and 23 um stopped the pair before some
+   decisions at fast_hot. Shorter input devices moved the residue from tt to fast_hot (0.07
+   and 2.05 uV at 10u/0.13u) rather than removing it. The noise and power budgets at fast_hot
+   need another circuit or a wider budget.
+
 Measurements
 ------------
 
@@ -172,6 +205,14 @@ signoff did not see that the convert deck uses its code
 Whole-converter runs cut off at 30 minutes
    A transfer run of about 500 clocks passed the default bench time-out. The converter benches
    now allow 100 minutes.
+
+Strobe residue measured against a quiet run that crept
+   The residue is the drift of inp - inn over four strobes less its drift over the same time
+   with clkc held low. When the quiet run started from the same step as the strobed one, its
+   drift alone was 4 uV at tt and 8.5 uV at slow_cold, with almost no leakage. The comparator's
+   tail floats while clkc is low, and after the step it crept up by tens of millivolts for
+   microseconds and pulled the gates along through the pair's capacitance. The quiet run now
+   starts from the operating point at its level, with inp - inn already held.
 
 Whole converter
 ---------------
