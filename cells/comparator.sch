@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l18 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 0 0 1 {name=l19 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 30 0 1 {name=l20 sig_type=std_logic lab=tail}
 T {input pair, 2.5 um2, wide and short for gm/ID and flicker noise. At 20u the noise fell 6 to 10 %,} 60 -20 0 0 0.2 0.2 {}
-T {but the gate leakage of the held plates doubled and the strobe residue reached 5.5 uV at fast_hot} 60 0 0 0 0.2 0.2 {}
+T {but the gate leakage of the held plates doubled and the strobe residue reached 5.5 uV at fast_hot} 60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -560 0 0 {name=l21 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 520 -590 0 1 {name=l22 sig_type=std_logic lab=avdd}
@@ -89,11 +89,13 @@ T {empties CT in reset} 310 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 230 0 0 {name=CT model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 200 0 1 {name=l49 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 650 260 0 1 {name=l50 sig_type=std_logic lab=avss}
-T {The pair discharges op and on into CT, which is empty at the strobe. Once CT has charged} 250 380 0 0 0.2 0.2 {}
-T {to about vcm less a threshold the pair stops, so after the decision no inverted channel} 250 400 0 0 0.2 0.2 {}
-T {lies under the input gates at ground, and the held plates lose far less charge to gate} 250 420 0 0 0.2 0.2 {}
-T {tunnelling. At 26 um square the decision takes 59 ns at slow_cold. At 20 um the pair stopped} 250 440 0 0 0.2 0.2 {}
-T {before some decisions at fast_hot, and 32.9 um raised both the noise and the power.} 250 460 0 0 0.2 0.2 {}
+T {The pair discharges op and on into CT, which is empty at the strobe. Near the trip point CT} 250 380 0 0 0.2 0.2 {}
+T {charges to about vcm less a threshold and the pair stops, so little inverted channel stays} 250 400 0 0 0.2 0.2 {}
+T {under the input gates and the held plates lose little charge to gate tunnelling. With one} 250 420 0 0 0.2 0.2 {}
+T {input far below the other only one side discharges, CT stops near 0.26 V at tt, and the} 250 440 0 0 0.2 0.2 {}
+T {conducting gate tunnels until clkc falls (about 1 uV a strobe on 1 pF).} 250 460 0 0 0.2 0.2 {}
+T {26 um square decides in 59 ns at slow_cold. At 20 um the pair stopped before some} 250 500 0 0 0.2 0.2 {}
+T {decisions at fast_hot, and 32.9 um raised both the noise and the power.} 250 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 160 0 0 {name=l51 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 1020 130 0 1 {name=l52 sig_type=std_logic lab=avdd}
@@ -111,7 +113,7 @@ C {lab_pin.sym} 1000 -530 0 1 {name=l60 sig_type=std_logic lab=avss}
 C {sg13g2_pr/cap_cmim.sym} 1200 -560 0 0 {name=CI2 model=cap_cmim w=12.65e-6 l=12.65e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -590 0 1 {name=l61 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1200 -530 0 1 {name=l62 sig_type=std_logic lab=avss}
-T {242 fF each, up from 150 fF, to bring the noise toward 60 uV; they also set most of the power} 1000 -480 0 0 0.2 0.2 {}
+T {242 fF each, up from 150 fF, to bring the noise toward 60 uV. They also set most of the power} 1000 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -560 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -560 0 0 {name=l63 sig_type=std_logic lab=op}
 C {lab_pin.sym} 1620 -590 0 1 {name=l64 sig_type=std_logic lab=avdd}

@@ -147,7 +147,7 @@ Comparator noise and power at fast_hot with larger integration capacitors
    strobe grows with it, and fast_hot is worst for both: kT is higher, gm/ID lower and the
    supply 1.32 V. The same run left 1.18 uV a decision on the held plates at tt with inp far
    below inn. The conducting input device stays inverted for the rest of the strobe, with its
-   channel near the tail level of about 0.23 V, and its gate tunnels into it. We kept this
+   channel near the tail level of about 0.26 V, and its gate tunnels into it. We kept this
    size, because none of the sizes below did better on all three at once.
 
 Larger tail capacitor raised the noise
