@@ -163,15 +163,17 @@ Wider input pair leaked into the held plates
    strobe interrupts scale with the gate width. The pair went back to 10u.
 
 No size met noise and power together at fast_hot
-   Beyond those three we tried short input devices (10u and 20u at 0.13u, 10u at 0.18u), a
-   longer tail switch, smaller tail capacitors and other latch PMOS sizes, each at tt and
-   fast_hot with CI near 12.65 um. The best noise at 0.6 uW and fast_hot was 62.7 uV, with
-   M11 at 0.3u/4u, which starves the pair into weak inversion. It then took 141 ns to decide at
-   slow_cold, more than the 60 ns that the strobe_delay row leaves before the falling edge
-   (3 um still took 118 ns). CT of 20 and 23 um stopped the pair before some
+   Beyond those three we tried short input devices (10u and 20u at 0.13u, 10u and 14u at
+   0.18u), a longer tail switch, smaller tail capacitors and other latch PMOS sizes, each at
+   tt and fast_hot with CI near 12.65 um. The best noise at 0.6 uW and fast_hot was 62.7 uV,
+   with M11 at 0.3u/4u, which starves the pair into weak inversion. It then took 141 ns to
+   decide at slow_cold, more than the 60 ns that the strobe_delay row leaves before the
+   falling edge (3 um still took 118 ns). CT of 20 and 23 um stopped the pair before some
    decisions at fast_hot. Shorter input devices moved the residue from tt to fast_hot (0.07
-   and 2.05 uV at 10u/0.13u) rather than removing it. The noise and power budgets at fast_hot
-   need another circuit or a wider budget.
+   and 2.05 uV at 10u/0.13u) rather than removing it. Below 15 MHz at fast_hot the input pair
+   gives nearly all of the noise, in power about 45 % channel noise, 35 % flicker and 20 %
+   shot noise of its own gate current, so neither a smaller pair nor a larger one gains much.
+   The noise and power budgets at fast_hot need another circuit or a wider budget.
 
 Measurements
 ------------
