@@ -112,7 +112,7 @@ print phi1_held_v clkc_idle_mv
 * how far any node of the clockgen goes past either rail
 let above = 0
 let below = 0
-foreach node phi1 phi1_b phi1e phi2 phi2e clkc xclockgen.ramp_en_b xclockgen.clk_r xclockgen.clk_r_b xclockgen.clk_s xclockgen.phi1e_pu xclockgen.phi2e_pu xclockgen.phi2_b xclockgen.nbias xclockgen.delay xclockgen.snap xclockgen.clkc_b
+foreach node phi1 phi1_b phi1e phi2 phi2e clkc xclockgen.ramp_en_b xclockgen.clk_r xclockgen.clk_r_b xclockgen.clk_s xclockgen.phi1e_pu xclockgen.phi2e_pu xclockgen.phi2_b xclockgen.nbias xclockgen.delay
   let high = vecmax(v($node)) - full
   let low = -vecmin(v($node))
   if high > above

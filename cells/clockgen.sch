@@ -71,9 +71,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -790 0 1 {name=l13 sig_type=std_logic lab=clk_r}
+C {lab_pin.sym} 720 -790 0 1 {name=l13 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 680 -760 0 0 {name=l14 sig_type=std_logic lab=ramp_en_b}
-C {lab_pin.sym} 720 -730 0 1 {name=l15 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 720 -730 0 1 {name=l15 sig_type=std_logic lab=clk_r}
 C {lab_pin.sym} 720 -760 0 1 {name=l16 sig_type=std_logic lab=avdd}
 T {twice the NMOS width} 760 -800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -760 0 0 {name=MP3
@@ -115,32 +115,6 @@ C {lab_pin.sym} 420 -410 0 1 {name=l25 sig_type=std_logic lab=clk_r_b}
 C {lab_pin.sym} 380 -380 0 0 {name=l26 sig_type=std_logic lab=clk_r}
 C {lab_pin.sym} 420 -350 0 1 {name=l27 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 -380 0 1 {name=l28 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MP5
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 -530 0 1 {name=l29 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 680 -500 0 0 {name=l30 sig_type=std_logic lab=clk_r_b}
-C {lab_pin.sym} 720 -470 0 1 {name=l31 sig_type=std_logic lab=clk_s}
-C {lab_pin.sym} 720 -500 0 1 {name=l32 sig_type=std_logic lab=avdd}
-T {minimum inverter: a sharp copy of} 760 -540 0 0 0.2 0.2 {}
-T {the 2 ns clock edge, so phi2e falls fast} 760 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -380 0 0 {name=MN5
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 720 -410 0 1 {name=l33 sig_type=std_logic lab=clk_s}
-C {lab_pin.sym} 680 -380 0 0 {name=l34 sig_type=std_logic lab=clk_r_b}
-C {lab_pin.sym} 720 -350 0 1 {name=l35 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 720 -380 0 1 {name=l36 sig_type=std_logic lab=avss}
 T {phi1e = not (clk_r_b or phi2)} 1360 -880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -760 0 0 {name=MP6
 l=0.13u
@@ -150,10 +124,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -790 0 1 {name=l37 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1380 -760 0 0 {name=l38 sig_type=std_logic lab=clk_r_b}
-C {lab_pin.sym} 1420 -730 0 1 {name=l39 sig_type=std_logic lab=phi1e_pu}
-C {lab_pin.sym} 1420 -760 0 1 {name=l40 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1420 -790 0 1 {name=l29 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1380 -760 0 0 {name=l30 sig_type=std_logic lab=clk_r_b}
+C {lab_pin.sym} 1420 -730 0 1 {name=l31 sig_type=std_logic lab=phi1e_pu}
+C {lab_pin.sym} 1420 -760 0 1 {name=l32 sig_type=std_logic lab=avdd}
 T {minimum: phi1e rises slowly enough} 1460 -800 0 0 0.2 0.2 {}
 T {that phi2 is below 0.1 vdd first} 1460 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -640 0 0 {name=MP7
@@ -164,10 +138,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -670 0 1 {name=l41 sig_type=std_logic lab=phi1e_pu}
-C {lab_pin.sym} 1380 -640 0 0 {name=l42 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1420 -610 0 1 {name=l43 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 1420 -640 0 1 {name=l44 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1420 -670 0 1 {name=l33 sig_type=std_logic lab=phi1e_pu}
+C {lab_pin.sym} 1380 -640 0 0 {name=l34 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 1420 -610 0 1 {name=l35 sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} 1420 -640 0 1 {name=l36 sig_type=std_logic lab=avdd}
 T {minimum} 1460 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -500 0 0 {name=MN6
 l=0.13u
@@ -177,10 +151,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -530 0 1 {name=l45 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 1380 -500 0 0 {name=l46 sig_type=std_logic lab=clk_r_b}
-C {lab_pin.sym} 1420 -470 0 1 {name=l47 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1420 -500 0 1 {name=l48 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1420 -530 0 1 {name=l37 sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} 1380 -500 0 0 {name=l38 sig_type=std_logic lab=clk_r_b}
+C {lab_pin.sym} 1420 -470 0 1 {name=l39 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1420 -500 0 1 {name=l40 sig_type=std_logic lab=avss}
 T {minimum, to keep its charge} 1460 -540 0 0 0.2 0.2 {}
 T {from kicking phi1e below avss} 1460 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=MN7
@@ -191,12 +165,38 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -530 0 1 {name=l49 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 1680 -500 0 0 {name=l50 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1720 -470 0 1 {name=l51 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1720 -500 0 1 {name=l52 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1720 -530 0 1 {name=l41 sig_type=std_logic lab=phi1e}
+C {lab_pin.sym} 1680 -500 0 0 {name=l42 sig_type=std_logic lab=phi2}
+C {lab_pin.sym} 1720 -470 0 1 {name=l43 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 1720 -500 0 1 {name=l44 sig_type=std_logic lab=avss}
 T {holds phi1e low against the 2.8 fF} 1760 -540 0 0 0.2 0.2 {}
 T {from phi2e in the drawn core} 1760 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MP5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -530 0 1 {name=l45 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 680 -500 0 0 {name=l46 sig_type=std_logic lab=clk_r_b}
+C {lab_pin.sym} 720 -470 0 1 {name=l47 sig_type=std_logic lab=clk_s}
+C {lab_pin.sym} 720 -500 0 1 {name=l48 sig_type=std_logic lab=avdd}
+T {minimum inverter: a sharp copy of} 760 -540 0 0 0.2 0.2 {}
+T {the 2 ns clock edge, so phi2e falls fast} 760 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -380 0 0 {name=MN5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -410 0 1 {name=l49 sig_type=std_logic lab=clk_s}
+C {lab_pin.sym} 680 -380 0 0 {name=l50 sig_type=std_logic lab=clk_r_b}
+C {lab_pin.sym} 720 -350 0 1 {name=l51 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 720 -380 0 1 {name=l52 sig_type=std_logic lab=avss}
 T {phi2e = not (clk_s or phi1)} 1360 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -180 0 0 {name=MP8
 l=0.13u
@@ -468,8 +468,8 @@ C {lab_pin.sym} 1020 420 0 1 {name=l132 sig_type=std_logic lab=avdd}
 T {holds delay high} 1060 380 0 0 0.2 0.2 {}
 T {while comp_en is low} 1060 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 660 0 0 {name=MN16
-l=0.13u
-w=0.15u
+l=4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -479,7 +479,10 @@ C {lab_pin.sym} 1020 630 0 1 {name=l133 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 980 660 0 0 {name=l134 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 1020 690 0 1 {name=l135 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1020 660 0 1 {name=l136 sig_type=std_logic lab=avss}
-T {minimum feedback} 1060 620 0 0 0.2 0.2 {}
+T {long channel for its low threshold: it} 1060 620 0 0 0.2 0.2 {}
+T {starts to pull delay down while clkc} 1060 640 0 0 0.2 0.2 {}
+T {is still near 0.3 V, so the trip} 1060 660 0 0 0.2 0.2 {}
+T {regenerates at once} 1060 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 540 0 0 {name=CD
 model=cap_cmim
 w=6e-6
@@ -500,12 +503,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 390 0 1 {name=l139 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1380 420 0 0 {name=l140 sig_type=std_logic lab=delay}
-C {lab_pin.sym} 1420 450 0 1 {name=l141 sig_type=std_logic lab=snap}
+C {lab_pin.sym} 1420 450 0 1 {name=l141 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 1420 420 0 1 {name=l142 sig_type=std_logic lab=avdd}
 T {ten times minimum, so that it crosses} 1460 380 0 0 0.2 0.2 {}
 T {in well under a nanosecond even at} 1460 400 0 0 0.2 0.2 {}
-T {slow_cold; with a minimum inverter the} 1460 420 0 0 0.2 0.2 {}
-T {step control decided the trip time} 1460 440 0 0 0.2 0.2 {}
+T {slow_cold, and drives the comparator's} 1460 420 0 0 0.2 0.2 {}
+T {clock gates with no buffer} 1460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 540 0 0 {name=MN17
 l=0.13u
 w=1.5u
@@ -514,58 +517,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 510 0 1 {name=l143 sig_type=std_logic lab=snap}
+C {lab_pin.sym} 1420 510 0 1 {name=l143 sig_type=std_logic lab=clkc}
 C {lab_pin.sym} 1380 540 0 0 {name=l144 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 1420 570 0 1 {name=l145 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1420 540 0 1 {name=l146 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 420 0 0 {name=MP18
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 390 0 1 {name=l147 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1680 420 0 0 {name=l148 sig_type=std_logic lab=snap}
-C {lab_pin.sym} 1720 450 0 1 {name=l149 sig_type=std_logic lab=clkc_b}
-C {lab_pin.sym} 1720 420 0 1 {name=l150 sig_type=std_logic lab=avdd}
-T {minimum inverter} 1760 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 540 0 0 {name=MN18
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1720 510 0 1 {name=l151 sig_type=std_logic lab=clkc_b}
-C {lab_pin.sym} 1680 540 0 0 {name=l152 sig_type=std_logic lab=snap}
-C {lab_pin.sym} 1720 570 0 1 {name=l153 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1720 540 0 1 {name=l154 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 420 0 0 {name=MP19
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 390 0 1 {name=l155 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1880 420 0 0 {name=l156 sig_type=std_logic lab=clkc_b}
-C {lab_pin.sym} 1920 450 0 1 {name=l157 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} 1920 420 0 1 {name=l158 sig_type=std_logic lab=avdd}
-T {twice minimum, for the} 1960 380 0 0 0.2 0.2 {}
-T {comparator's clock gates} 1960 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 540 0 0 {name=MN19
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 510 0 1 {name=l159 sig_type=std_logic lab=clkc}
-C {lab_pin.sym} 1880 540 0 0 {name=l160 sig_type=std_logic lab=clkc_b}
-C {lab_pin.sym} 1920 570 0 1 {name=l161 sig_type=std_logic lab=avss}
-C {lab_pin.sym} 1920 540 0 1 {name=l162 sig_type=std_logic lab=avss}

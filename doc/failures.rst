@@ -377,3 +377,34 @@ Trap stopped five runs of the sign-off
    runs can't show that a method is safe here. The converter benches are back on gear, which
    has run every one of them.
 
+
+Strobe tries that cost more points
+   Each try below ran in a scratch copy of the tt convert deck, counted over 13 ramp clocks
+   (12 to 25 us), where the design before them took 563 points a clock. Moving the gate of the
+   feedback device MN16 from clkc to the snap inverter's output gave 573, because the snap
+   node still crept through its high-gain region for about 20 ns before the minimum feedback
+   device turned on. A 10 fF capacitor from clkc_b back to the delay node gave 581. A 10 fF
+   delay capacitor with a fifth of the current moved the strobe to about 340 ns without
+   saving a point. What worked was a feedback device with a low threshold (0.3u/4u) on clkc,
+   driven by the snap inverter itself with no buffer pair (513).
+
+Phase chain tries that closed the gaps
+   Driving phi2e's NOR from clk_r, without the clk_s inverter, saved only 3 points a clock and
+   took gap21 at fast_hot from 54 ps to between -7 and 24 ps, with the last inverters' pull-downs
+   at 0.3u or 0.6u. Pull-up
+   stacks of 0.3u in both NORs saved 5 points and left gap21 at 1 ps. Both were dropped.
+   Gating the clock with an and-or-invert gate on phi1e saved five devices, but with ramp_en and
+   clk low the phi1e and phi2e gates then form a latch with two stable states, and the
+   operating point could land in either, so it was not used.
+
+Slower or stronger phase edges cost more
+   With the five phase wires at 20 fF in place of 5 fF a clock took 623 points, and with the
+   last phase inverters at twice their width 582. Ideal phases with edges of about 1 ns cost
+   far fewer points than ideal phases of 50 ps, but an inverter chain only gets slower edges
+   by lingering in its high-gain region, which costs more than it saves.
+
+No gain from the bridges, the step limit or the nulling resistor
+   The logic's outputs do not move during a ramp, so dac_bridge edges of 0.5 ns in place of
+   2 ns gave the same count (563). A print step of 100 ns in place of 20 ns, which lifts the
+   step limit in the quiet part of the clock, saved 9 points. One rppd of 233 um in place of
+   the ten segments of the OTA's nulling resistor changed nothing.
