@@ -58,7 +58,7 @@ ramp after about 180, so the code is 128. The conversion takes 14 clocks of samp
 switching plus the two ramps, 246 clocks, and valid rises 246 us after the start at 1 MHz.
 
 Within each clock the logic changes its outputs on the rising edge. While clk is high (phi1)
-each Cs charges to vref, and the comparator is strobed 45 to 70 ns after the edge, once the
+each Cs charges to vref, and the comparator is strobed about 290 ns after the edge, once the
 charge that Cs dumps into vbase has settled. While clk is low (phi2) the enabled Cs transfers
 its charge into CF. The logic reads the latched decision on the falling edge.
 

@@ -105,7 +105,7 @@ configuration in `signoff/` and then `make test`, and ends with a line `N passed
 | Block | MOS | Contents |
 |---|---|---|
 | `bias` | 7 | 0.5 uA mirror and the vcm source for the top plates |
-| `clockgen` | 46 | non-overlapping phases and their early copies, phi1 held while ramp_en is low, the comparator strobe clkc |
+| `clockgen` | 33 | non-overlapping phases and their early copies, phi1 held while ramp_en is low, the comparator strobe clkc |
 | `integrator` | 43 | two-stage Miller OTA (10 MOS) with a nulling resistor, Cs units with their own switches, CF of 497 units and trim units of 2, 4, 8 and 16, reset, range gating, 2 pF decoupling on vref and vbase |
 | `sample_hold` | 8 | 1 pF hold capacitors, PMOS top-plate switches to vcm, transmission gates on the bottom plates |
 | `comparator` | 19 | NMOS-input StrongARM reset by clkc low, and a set-dominant latch that holds the decision |
@@ -117,12 +117,12 @@ stack floated between two off devices and stopped the simulator as the strobe en
 ### Conversion
 
 The control logic changes its outputs on the rising clock edge. While clk is high (phi1) each
-Cs has its left plate on vref and its right plate on vbase. clkc is a pulse of about 60 ns
-that starts 45 to 70 ns after the clock edge, once the Cs charge dump into vbase has settled,
-and the comparator decides on the ramp that settled in the previous low half. While clk is low
-(phi2, only when ramp_en is high) the left plate goes to avss and the right plate to the
-summing node, so each step moves Cs vref into CF. The logic reads the latched decision on the
-falling edge.
+Cs has its left plate on vref and its right plate on vbase. clkc rises 257 to 311 ns after
+the clock edge (clockgen bench, fast_hot to slow_cold), once the Cs charge dump into vbase and
+the ramp's kick have settled, and falls with clk. The comparator decides on the ramp that
+settled in the previous low half. While clk is low (phi2, only when ramp_en is high) the left
+plate goes to avss and the right plate to the summing node, so each step moves Cs vref into
+CF. The logic reads the latched decision on the falling edge.
 
 | State | Clocks | Action |
 |---|---|---|
@@ -294,8 +294,39 @@ offset bench with its mismatch samples at slow_cold. In the sign-off of 8571ef4,
 of its 37 whole-converter runs on trap stopped with "timestep too small" (offset at fast_hot,
 transfer at tt in the 0.25 V range and three convert runs), so the converter benches stay on
 gear. chgtol 1e-13, and trap with any chgtol above its default, stopped the converter in the
-same way as a strobe ended (`doc/failures.rst`). The architecture's budget is 1 s a clock, so
-this is still a miss (`cpu_per_clock` in `signoff/pending`).
+same way as a strobe ended (`doc/failures.rst`). The architecture's budget is 450 points and
+1.2 s a clock, so this is still a miss (`cpu_per_clock` in `signoff/pending`).
+
+The convert bench now prints its own count of accepted time points and its CPU time (user and
+system) a clock. With inputs of 127 and 128 LSB in the 0.25 V range (`signoff sim
+signoff/pesra.toml convert --corner CORNER --samples 0 --at fullscale=0.25 --at code=128`, 530
+clocks) on this machine, shared with other simulations:
+
+| Design | Corner | Points a clock | CPU a clock | Failures |
+|---|---|---|---|---|
+| 35bc4e4, strobe through two buffers | tt | 529 | 1.51 s | 0 |
+| 5366af7, strobe straight from the snap inverter | tt | 485 | 1.27 s | 0 |
+| 5366af7 | slow_cold | 505 | 1.42 s | 0 |
+| 5366af7 | fast_hot | 463 | 1.19 s | 0 |
+| 5366af7 with chgtol 3e-14 on the converter decks | tt | 361 | 1.03 s | 0 |
+| 5366af7 with chgtol 3e-14 | slow_cold | 374 | 1.16 s | 0 |
+| 5366af7 with chgtol 3e-14 | fast_hot | 345 | 0.96 s | 0 |
+
+On 35bc4e4 a ramp clock took about 565 points: 150 within 10 ns of the rising edge, 190 within
+10 ns of the falling edge, 150 around the strobe and the rest in the quiet part, where the
+20 ns print step caps the step. The strobe's delay node falls at about 2 mV/ns, and the snap
+inverter's output crept through its high-gain region for some 20 ns before the buffer pair and
+the minimum feedback device turned it over. The snap inverter now drives clkc itself, and a
+0.3u/4u feedback device, whose long channel gives it a low threshold, starts to pull the delay
+node down while clkc is still near 0.3 V, so the trip regenerates at once and four devices are
+gone. In a scratch copy of the deck an ideal comparator saved about 50 points a clock and ideal
+phases about 35, and the rest of each edge is the integrator's answer to its switches. The
+tries that cost more points are in `doc/failures.rst`.
+
+chgtol 3e-14 gave the same codes, with fractional codes within 0.01 LSB, and met the budget
+of 450 points and 1.2 s a clock at every corner, but it is not committed: those three runs and
+one in the 0.5 V range at tt are all it has passed, and trap passed seven runs before it
+stopped five of the sign-off's 37. It goes in once a whole sign-off has run on it.
 
 A clean clone's `.ci/run` with an empty HOME took 96.4 minutes (5784 s) on this 8-core
 machine on 8a6ef6b, with nothing else running, and ended "105 passed, 0 failed"; its pesra
