@@ -305,6 +305,8 @@ clocks) on this machine, shared with other simulations:
 | Design | Corner | Points a clock | CPU a clock | Failures |
 |---|---|---|---|---|
 | 35bc4e4, strobe through two buffers | tt | 529 | 1.51 s | 0 |
+| 35bc4e4 | slow_cold | 540 | 1.57 s | 0 |
+| 35bc4e4 | fast_hot | 513 | 1.36 s | 0 |
 | 5366af7, strobe straight from the snap inverter | tt | 485 | 1.27 s | 0 |
 | 5366af7 | slow_cold | 505 | 1.42 s | 0 |
 | 5366af7 | fast_hot | 463 | 1.19 s | 0 |
@@ -313,20 +315,25 @@ clocks) on this machine, shared with other simulations:
 | 5366af7 with chgtol 3e-14 | fast_hot | 345 | 0.96 s | 0 |
 
 On 35bc4e4 a ramp clock took about 565 points: 150 within 10 ns of the rising edge, 190 within
-10 ns of the falling edge, 150 around the strobe and the rest in the quiet part, where the
-20 ns print step caps the step. The strobe's delay node falls at about 2 mV/ns, and the snap
+10 ns of the falling edge, 150 around the strobe and the rest in the quiet part, where the 20
+ns print step caps the step. The strobe's delay node falls at about 2 mV/ns, and the snap
 inverter's output crept through its high-gain region for some 20 ns before the buffer pair and
 the minimum feedback device turned it over. The snap inverter now drives clkc itself, and a
 0.3u/4u feedback device, whose long channel gives it a low threshold, starts to pull the delay
 node down while clkc is still near 0.3 V, so the trip regenerates at once and four devices are
-gone. In a scratch copy of the deck an ideal comparator saved about 50 points a clock and ideal
-phases about 35, and the rest of each edge is the integrator's answer to its switches. The
-tries that cost more points are in `doc/failures.rst`.
+gone. The strobe now comes 257 to 311 ns after the edge (fast_hot to slow_cold) against 288 to
+316 ns before. The codes stayed the same, the fractional codes at fast_hot moved by -0.27 LSB,
+and the ramp bench's strobe_residue at fast_hot went from 1.09 to 1.12 LSB10, a row that the
+design already missed there (it reads 0.58 LSB10 at slow_cold). In a scratch copy of the deck
+an ideal comparator saved about 50 points a clock and ideal phases about 35, and the rest of
+each edge is the integrator's answer to its switches. The tries that cost more points are in
+`doc/failures.rst`.
 
-chgtol 3e-14 gave the same codes, with fractional codes within 0.01 LSB, and met the budget
-of 450 points and 1.2 s a clock at every corner, but it is not committed: those three runs and
-one in the 0.5 V range at tt are all it has passed, and trap passed seven runs before it
-stopped five of the sign-off's 37. It goes in once a whole sign-off has run on it.
+chgtol 3e-14 gave the same codes, with fractional codes within 0.01 LSB, and met the budget of
+450 points and 1.2 s a clock at every corner, but it is not committed: those three runs and two
+in the 0.5 V range (inputs of 250 and 5 LSB, 354 points and 0.96 s a clock at tt, 370 and 1.12
+s at slow_cold) are all it has passed, and trap passed seven runs before it stopped five of the
+sign-off's 37. It goes in once a whole sign-off has run on it.
 
 A clean clone's `.ci/run` with an empty HOME took 96.4 minutes (5784 s) on this 8-core
 machine on 8a6ef6b, with nothing else running, and ended "105 passed, 0 failed"; its pesra
