@@ -71,3 +71,64 @@ proc decks::wait {pipes} {
     }
     return $failed
 }
+
+# The block runs that several benches need at one corner (the model and the agreement bench,
+# each in both ranges) are made once, in a folder under build/blocks named by a hash of their
+# decks with the header's and netlist's text in place of their paths. The first bench to come
+# runs them; the others wait for it, one poll every two seconds, and fail after max_polls.
+proc decks::shared {root header netlist decks {max_polls 3600}} {
+    set material {}
+    foreach {name text} $decks {
+        lappend material $name [string map [list $header HEADER $netlist NETLIST] $text]
+    }
+    lappend material [usable_header [read_file $header]] [read_file $netlist]
+    set key [lindex [exec sha256sum << [join $material \n]] 0]
+    set folder [file join $root build blocks $key]
+    file mkdir $folder
+
+    if {![catch {open [file join $folder owner] {WRONLY CREAT EXCL}} stream]} {
+        puts $stream [pid]
+        close $stream
+        set runs {}
+        foreach {name text} $decks {
+            lappend runs [file join $folder $name] [string map [list $header [file join $folder header.spice] \
+                $netlist [file join $folder cells.spice]] $text]
+        }
+        file copy -force $header [file join $folder header.spice]
+        file copy -force $netlist [file join $folder cells.spice]
+        set failed [run $runs]
+        set stream [open [file join $folder [expr {[llength $failed] ? "failed" : "done"}]] w]
+        puts $stream [join $failed \n]
+        close $stream
+    }
+
+    for {set poll 0} {$poll < $max_polls} {incr poll} {
+        if {[file exists [file join $folder done]]} {
+            return $folder
+        }
+        if {[file exists [file join $folder failed]]} {
+            error "block run failed: [string trim [read_file [file join $folder failed]]]"
+        }
+        after 2000
+    }
+    error "block runs in $folder did not finish within $max_polls polls"
+}
+
+# A header without the lines that name the bench's own run, which the block decks do not read
+proc decks::usable_header {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match {\**} $line] || [regexp -nocase {^\s*\.param\s+(fullscale|signoff_spare)} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc decks::read_file {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}

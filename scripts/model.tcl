@@ -117,11 +117,12 @@ proc model::strobe_errors {ramp} {
 proc model::blocks {root header netlist folder} {
     set runs {}
     foreach {name bench params} {ota ota.sp {} ramp ramp.sp {swing 1} comparator comparator.sp {}} {
-        lappend runs [file join $folder $name] [decks::deck $root $header $netlist $bench "model block run: $bench" $params]
+        lappend runs $name [decks::deck $root $header $netlist $bench "model block run: $bench" $params]
     }
-    set failed [decks::run $runs]
-    if {[llength $failed]} {
-        error "block run failed: [join $failed {: }]"
+    set shared [decks::shared $root $header $netlist $runs]
+    foreach name {ota ramp comparator} {
+        file mkdir [file join $folder $name]
+        file copy -force [file join $shared $name run.log] [file join $folder $name run.log]
     }
     set text [parameters $root [file join $folder ota run.log] [file join $folder ramp run.log] \
         [file join $folder comparator run.log]]
