@@ -146,13 +146,14 @@ let vbase_strobe_mv = 1000 * abs(vbase_strobe - vbase_settled)
 let inn_strobe_mv = 1000 * abs(inn_strobe - inn_settled)
 print vbase_strobe_mv inn_strobe_mv
 
-* Error of the ramp and of vbase at each judged strobe, 2 ns before clkc rises, against their
-* settled values 5 ns before phi1e falls. The comparator's own kick as it decides takes longer
-* than the rest of phi1 to die away in the loop, and it does not bear on that decision, so the
-* settled values come from a second run of the same converter with the strobes held off. The
-* model takes the error of ramp - vbase, as the comparator sees it, against the settled level;
-* the row takes the larger of the two errors in LSB10 of the range.
+* Error of the ramp and of vbase at each judged strobe, 2 ns before clkc leaves avss (a tenth of
+* the supply), against their settled values 5 ns before phi1e falls. The comparator's own kick as
+* it decides takes longer than the rest of phi1 to die away in the loop, and it does not bear on
+* that decision, so the settled values come from a second run of the same converter with the
+* strobes held off. The model takes the error of ramp - vbase, as the comparator sees it, against
+* the settled level; the row takes the larger of the two errors in LSB10 of the range.
 if swing > 0.5
+  let low = v(avdd)[0] / 10
   let judged = 0
   let delay_min = 1
   let delay_max = 0
@@ -187,13 +188,15 @@ if swing > 0.5
       let edge_end = edge + 0.6u
       let ts = -1
       let te = -1
+      let tstart = -1
       meas tran ts when clkc = $&half rise=1 from=$&edge to=$&edge_end
       meas tran te when phi1e = $&half fall=1 from=$&edge to=$&edge_end
-      if ts < edge or te < ts
+      meas tran tstart when clkc = $&low rise=1 from=$&edge to=$&edge_end
+      if ts < edge or te < ts or tstart < edge
         echo "error: no strobe before the end of phi1 in clock $&k"
         let failed = 1
       else
-        let before = ts - 2n
+        let before = tstart - 2n
         meas tran ramp_s find ramp at=$&before
         meas tran base_s find v(vbase) at=$&before
         let clock_of[judged] = k
