@@ -192,3 +192,11 @@ C {lab_pin.sym} 2600 30 0 1 {name=l112 sig_type=std_logic lab=avss}
 C {capa.sym} 2750 0 0 0 {name=C10 m=1 value=0.5f}
 C {lab_pin.sym} 2750 -30 0 1 {name=l113 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 2750 30 0 1 {name=l114 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 460 0 0 {name=l200 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 490 0 1 {name=l201 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 460 0 1 {name=l202 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 20 430 0 1 {name=l203 sig_type=std_logic lab=avdd}
+T {M23 holds the tail a threshold below avdd in reset. Left floating between M11 and a pair} 60 420 0 0 0.2 0.2 {}
+T {with both gates near vcm, it crept up on leakage and stopped the simulator at a strobe.} 60 440 0 0 0.2 0.2 {}
+T {A PMOS to avdd instead left 8.7 uV a decision on the plates at fast_hot} 60 460 0 0 0.2 0.2 {}

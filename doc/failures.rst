@@ -175,6 +175,18 @@ No size met noise and power together at fast_hot
    shot noise of its own gate current, so neither a smaller pair nor a larger one gains much.
    The noise and power budgets at fast_hot need another circuit or a wider budget.
 
+Floating tail stopped the converter at a strobe
+   With the new comparator the ramp bench stopped with "timestep too small" (trouble with node
+   vref) at 274.3 us and, after a change of size, at 280.3 us, 3 ns before clkc rose, with the
+   ramp near 0.8 V. With clkc low the tail sat between the off switch M11 and a pair whose gates
+   were both near vcm, and it crept up on leakage to 0.713 V, above one gate. A PMOS from the
+   tail to avdd in reset ran through, but it left 8.7 uV a decision on the plates at fast_hot,
+   because the far plate's device then sees more than a volt from gate to channel. An NMOS
+   follower gated by clkb, which holds the tail a threshold below avdd, ran through the whole
+   swing and leaves 0.9, 0.5 and 3.65 uV a decision at tt, slow_cold and fast_hot. The residue
+   at fast_hot is still over the 1 uV of the architecture (``comparator_residue`` in
+   ``signoff/pending``, with the two sizes above as its other attempts).
+
 Measurements
 ------------
 
