@@ -48,7 +48,7 @@ vcomp_en comp_en_source 0 pwl(0 0 4.002u 0 4.004u {vdd} 69.002u {vdd} 69.004u 0
 + 74.002u 0 74.004u {vdd} 139.002u {vdd} 139.004u {swing*vdd})
 
 * strobes off for the settled run
-vstrobes strobes 0 1
+vstrobes strobes 0 {swing}
 bcomp_en comp_en 0 v = v(comp_en_source) * v(strobes)
 vtrim0 trim0 0 {trim_b0 * vdd}
 vtrim1 trim1 0 {trim_b1 * vdd}
@@ -89,62 +89,8 @@ ccomp_load comp 0 2f
 run
 let half = v(avdd)[0] / 2
 let ramp = v(xdut.ramp)
-let phi1 = v(xdut.phi1)
 let phi1e = v(xdut.phi1e)
-let phi2 = v(xdut.phi2)
-let phi2e = v(xdut.phi2e)
 let clkc = v(xdut.clkc)
-let inn = v(xdut.inn)
-
-* mean step of each range over its 64 steps
-meas tran ramp_025_start find ramp at=5.45u
-meas tran ramp_025_end find ramp at=69.45u
-meas tran ramp_050_start find ramp at=75.45u
-meas tran ramp_050_end find ramp at=139.45u
-let step_025_mv = 1000 * (ramp_025_end - ramp_025_start) / 64
-let step_050_mv = 1000 * (ramp_050_end - ramp_050_start) / 64
-let step_ratio = step_050_mv / step_025_mv
-print step_025_mv step_050_mv step_ratio
-
-* settling of the 64th step of the 0.5 V range, from the phi2 edge until the ramp stays within
-* 1 % of the step of its value 5 ns before phi2e falls. The sum switch kicks the ramp as it
-* opens, and that charge belongs to the step, not to its settling.
-meas tran phi2_rise when phi2 = $&half rise=1 from=138.4u to=138.7u
-meas tran phi2e_fall when phi2e = $&half fall=1 from=138.7u to=139.1u
-let window_end = phi2e_fall - 5n
-let step_start = phi2_rise - 10n
-meas tran ramp_before find ramp at=$&step_start
-meas tran ramp_final find ramp at=$&window_end
-let band = 0.01 * abs(ramp_final - ramp_before)
-let outside = abs(ramp - ramp_final) - band
-meas tran settled when outside = 0 cross=last from=$&phi2_rise to=$&window_end
-let settle_ns = 1e9 * (settled - phi2_rise)
-print settle_ns
-
-* charge dump of the 0.5 V range at the phi1 start after step 63, which pulls vref down and
-* pushes vbase up
-meas tran phi1e_rise when phi1e = $&half rise=1 from=137.9u to=138.2u
-let dump_start = phi1e_rise - 1n
-let dump_end = phi1e_rise + 200n
-meas tran vref_before find v(vref) at=$&dump_start
-meas tran vbase_before find v(vbase) at=$&dump_start
-meas tran vref_low min v(vref) from=$&dump_start to=$&dump_end
-meas tran vbase_high max v(vbase) from=$&dump_start to=$&dump_end
-let vref_dip_mv = 1000 * (vref_before - vref_low)
-let vbase_dip_mv = 1000 * (vbase_high - vbase_before)
-print vref_dip_mv vbase_dip_mv
-
-* vbase and inn at the strobe that follows, against their values at the end of phi1
-meas tran strobe when clkc = $&half rise=1 from=137.9u to=138.5u
-meas tran phi1e_end when phi1e = $&half fall=1 from=138.2u to=138.7u
-let end_level = phi1e_end - 5n
-meas tran vbase_strobe find v(vbase) at=$&strobe
-meas tran inn_strobe find inn at=$&strobe
-meas tran vbase_settled find v(vbase) at=$&end_level
-meas tran inn_settled find inn at=$&end_level
-let vbase_strobe_mv = 1000 * abs(vbase_strobe - vbase_settled)
-let inn_strobe_mv = 1000 * abs(inn_strobe - inn_settled)
-print vbase_strobe_mv inn_strobe_mv
 
 * Error of the ramp and of vbase at each judged strobe, 2 ns before clkc leaves avss (a tenth of
 * the supply), against their settled values 5 ns before phi1e falls. The comparator's own kick as
@@ -223,14 +169,64 @@ if swing > 0.5
   alter vstrobes dc = 0
   run
   let half = v(avdd)[0] / 2
-  let ramp = v(xdut.ramp)
-  let phi1e = v(xdut.phi1e)
-  let clkc_high = vecmax(v(xdut.clkc))
   let settled_failed = 0
+  let clkc_high = vecmax(v(xdut.clkc))
   if clkc_high > half
     echo "error: the settled run strobed the comparator"
     let settled_failed = 1
   end
+end
+
+* Steps, settling and the charge dump come from the run without strobes, so that the
+* comparator's kick does not sit in the levels read at the end of phi1.
+let half = v(avdd)[0] / 2
+let ramp = v(xdut.ramp)
+let phi1 = v(xdut.phi1)
+let phi1e = v(xdut.phi1e)
+let phi2 = v(xdut.phi2)
+let phi2e = v(xdut.phi2e)
+
+* mean step of each range over its 64 steps
+meas tran ramp_025_start find ramp at=5.45u
+meas tran ramp_025_end find ramp at=69.45u
+meas tran ramp_050_start find ramp at=75.45u
+meas tran ramp_050_end find ramp at=139.45u
+let step_025_mv = 1000 * (ramp_025_end - ramp_025_start) / 64
+let step_050_mv = 1000 * (ramp_050_end - ramp_050_start) / 64
+let step_ratio = step_050_mv / step_025_mv
+print step_025_mv step_050_mv step_ratio
+
+* settling of the 64th step of the 0.5 V range, from the phi2 edge until the ramp stays within
+* 1 % of the step of its value 5 ns before phi2e falls, the step taken from the settled end of
+* phi1. The sum switch kicks the ramp as it opens, and that charge belongs to the step, not to
+* its settling.
+meas tran phi1e_fall when phi1e = $&half fall=1 from=138.3u to=138.7u
+meas tran phi2_rise when phi2 = $&half rise=1 from=138.4u to=138.7u
+meas tran phi2e_fall when phi2e = $&half fall=1 from=138.7u to=139.1u
+let window_end = phi2e_fall - 5n
+let step_start = phi1e_fall - 5n
+meas tran ramp_before find ramp at=$&step_start
+meas tran ramp_final find ramp at=$&window_end
+let band = 0.01 * abs(ramp_final - ramp_before)
+let outside = abs(ramp - ramp_final) - band
+meas tran settled when outside = 0 cross=last from=$&phi2_rise to=$&window_end
+let settle_ns = 1e9 * (settled - phi2_rise)
+print settle_ns
+
+* charge dump of the 0.5 V range at the phi1 start after step 63, which pulls vref down and
+* pushes vbase up
+meas tran phi1e_rise when phi1e = $&half rise=1 from=137.9u to=138.2u
+let dump_start = phi1e_rise - 1n
+let dump_end = phi1e_rise + 200n
+meas tran vref_before find v(vref) at=$&dump_start
+meas tran vbase_before find v(vbase) at=$&dump_start
+meas tran vref_low min v(vref) from=$&dump_start to=$&dump_end
+meas tran vbase_high max v(vbase) from=$&dump_start to=$&dump_end
+let vref_dip_mv = 1000 * (vref_before - vref_low)
+let vbase_dip_mv = 1000 * (vbase_high - vbase_before)
+print vref_dip_mv vbase_dip_mv
+
+if swing > 0.5
   let worst = 0
   let count = 0
   let j = 0

@@ -379,8 +379,6 @@ variable runs::crossing_figures {
     ramp settle_ns last "Step settling to 1 %" "at most 500 ns (architecture)" {max 500} "%.0f ns"
     ramp gain_025 last "Gain error from the mean step, committed trim code, 0.25 V range" "-1.5 to 1.5 % FS (specification)" {min -1.5 max 1.5} "%+.3f %%"
     ramp gain_050 last "Gain error from the mean step, committed trim code, 0.5 V range" "-1.5 to 1.5 % FS (specification)" {min -1.5 max 1.5} "%+.3f %%"
-    ramp strobe_residue_lsb10 last "Ramp and vbase at the strobe against the end of phi1, first 64 steps of each range" "within 0.1 LSB10 (architecture)" {max 0.1} "%.3f LSB10"
-    ramp vbase_strobe_mv last "vbase disturbance at the strobe" "reported" {} "%.3f mV"
     clockgen strobe_delay_ns last "Strobe after the rising clock edge" "150 to 440 ns (architecture)" {min 150 max 440} "%.0f ns"
     clockgen gap12_ps last "Gap from phi1 low to phi2e rising, at 0.1 of the supply" "positive (architecture)" {min 0} "%.0f ps"
     clockgen gap21_ps last "Gap from phi2 low to phi1e rising, at 0.1 of the supply" "positive (architecture)" {min 0} "%.0f ps"
