@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan and worked concrete cases through it (R1 to R14, S1). The first
-cut was reviewed again on its netlists, benches and scripts (C1 to C12). The table keeps each
+cut was reviewed again on its netlists, benches and scripts (C1 to C15), the signed-off 8-bit
+design on its waveforms (D1, D2), and the plan of the two-step mode (T1 to T6). The table keeps each
 fault that held, what was done about it, and the run or test that covers it. "Not run yet"
 marks a cover whose part comes later; those parts stand in ``signoff/pending``.
 
@@ -258,7 +259,71 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - ``signoff sim`` of the ota bench on the patched and extracted core, run: 47.7 dB at
        0.2 V at fast_hot, so ``ota_gain`` misses there (51.7 to 58.1 dB at tt); a fault of the
        sign-off configuration.
-
+   * - D1
+     - The comparator read an unsettled ramp: phi1 kicked the ramp up 7.8 mV about 17 ns after
+       the edge, and the strobe at 57 to 70 ns left it -0.60 mV (tt), -1.45 mV (slow_cold) and
+       +0.28 mV (fast_hot) off its settled value. That error changed by 0.19 to 0.24 LSB along
+       the signal ramp, an INL term that the model left out, and the ramp bench read its levels
+       after phi1e had dropped, with 10 fF in place of the comparator and hold capacitors.
+     - serious
+     - The clock generator strobes about 300 ns after the rising edge from a mirrored-current
+       delay (row ``strobe_delay``, 150 to 440 ns). The ramp bench runs the whole analog top
+       over the full swing in both ranges and reads the ramp and vbase at every strobe against
+       their values at the end of phi1 in a second run with the strobes held off. Row
+       ``strobe_residue`` holds the worst to 0.1 LSB10, and the model adds the error against
+       level to its ramp.
+     - ``strobe_residue`` and ``strobe_delay`` at every corner in CI, run; the model's INL in
+       CI, run. ``strobe_residue`` misses (``signoff/pending``).
+   * - D2
+     - The comparator's threshold in the converter lay between +1.90 and +3.81 mV at tt, while
+       its bench gave -0.11 mV with both plates on ideal sources, because the strobe kick drags
+       the plates and the ramp.
+     - minor
+     - The comparator bench drives the bottom plates from the sample-and-hold and the
+       integrator and prints the threshold the converter sees (``threshold_mv``); the model
+       takes its comparator offset from that figure.
+     - ``comparator`` bench and ``model`` bench at every corner in CI, run;
+       ``tests/model.test`` (the model stops when the threshold is missing), run.
+   * - T1
+     - The step back of the two-step mode landed on the last level that did not trip, with no
+       margin, so about 4 % of ramps would start the fine climb above the input.
+     - serious
+     - The step back is two coarse steps and a margin of 6 to 8 LSB10; the fine window is 1 to
+       48 steps.
+     - ``conversion10_typical`` with inputs on and just off the absolute coarse levels, not run
+       yet (``two_step`` in ``signoff/pending``).
+   * - T2
+     - Each coarse step returns about 100 fC (200 fC) to vbase at phi1, which would shift only
+       the coarse strobes by up to 3 LSB10 at a strobe 45 to 70 ns into phi1.
+     - serious
+     - The strobe comes about 300 ns into phi1 (D1).
+     - ``strobe_residue`` in 8-bit mode, run. The printout in the two-step mode,
+       ``offset10`` and ``conversion10_typical``, not run yet.
+   * - T3
+     - Rebuilding the 8-bit step from quarter units would have grown it 2.6 % and broken the
+       committed trim.
+     - serious
+     - The coarse groups are copies of the 8-bit Cs unit with its switches; only the fine
+       group uses a quarter unit, with its switch charge cancelled.
+     - Every 8-bit row in CI and ``gain_error10`` at the same trim code, not run yet.
+   * - T4
+     - The comparator's noise of 171 to 195 uV gave 0.65 to 0.71 LSB10 rms of code noise in
+       the two-step mode against 0.5.
+     - minor
+     - A comparator for ten bits: noise 60 uV rms at most from 0.6 uW at most.
+     - Rows ``comparator_noise10`` and ``comparator_power`` at every corner in CI, run; both
+       miss at some corners (``signoff/pending``).
+   * - T5
+     - The gains of the two modes differ by the mismatch of Cs1 against the coarse group,
+       sigma about 0.27 %, with no mismatch run of ``gain_error10``.
+     - minor
+     - ``gain_error10`` runs in the mismatch run too.
+     - That run, not run yet.
+   * - T6
+     - Unit mismatch alone takes 0.49 of a fine-ratio limit of 32 +/- 0.5 at 3 sigma.
+     - minor
+     - ``fine_ratio`` is 32 +/- 1, with its basis beside it.
+     - ``fine_ratio`` at every corner and in the mismatch run, not run yet.
 
 Slips in the measurements
 -------------------------

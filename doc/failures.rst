@@ -232,6 +232,20 @@ Strobe error read against a kicked level
    decision that caused it. The settled levels now come from a second run of the same
    converter with the strobes held off, and the error at each strobe is read against them.
 
+Strobe residue still over 0.1 LSB10 against a settled run
+   Read against the run without strobes, the error fell to 0.206 LSB10 at tt with the earlier
+   comparator, and to 0.189 LSB10 with the comparator for ten bits once the ramp was read 2 ns
+   before clkc leaves avss (read 2 ns before clkc crossed half the supply it gave 2.53 LSB10,
+   because the new snap inverter lets clkc rise slowly through its first 0.3 V and the
+   comparator starts to draw current there). It is a steady -0.16 LSB10 (38 uV) in the 0.25 V
+   range, and it grows with the ramp's level to 0.19 LSB10. The strobes also move the steps
+   themselves: the step ratio read on the strobed run was 1.9992, and 2.0199 with the strobe at
+   350 ns, against 2.0013 without strobes, so part of the error is the ramp of the strobed run
+   drifting from the settled one step by step. A strobe at 350 ns (the delay capacitor at 6.75
+   um square) gave 0.01 LSB10 at low levels but 0.35 LSB10 at 0.63 V, and the strobe stays at
+   about 290 ns. The steps, settling and dump are now read on the run without strobes.
+   ``strobe_residue`` stands in ``signoff/pending``.
+
 Whole-converter runs cut off at 30 minutes
    A transfer run of about 500 clocks passed the default bench time-out. The converter benches
    now allow 100 minutes.

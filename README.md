@@ -108,7 +108,7 @@ configuration in `signoff/` and then `make test`, and ends with a line `N passed
 | `clockgen` | 33 | non-overlapping phases and their early copies, phi1 held while ramp_en is low, the comparator strobe clkc |
 | `integrator` | 43 | two-stage Miller OTA (10 MOS) with a nulling resistor, Cs units with their own switches, CF of 497 units and trim units of 2, 4, 8 and 16, reset, range gating, 2 pF decoupling on vref and vbase |
 | `sample_hold` | 8 | 1 pF hold capacitors, PMOS top-plate switches to vcm, transmission gates on the bottom plates |
-| `comparator` | 19 | NMOS-input StrongARM reset by clkc low, and a set-dominant latch that holds the decision |
+| `comparator` | 23 | NMOS-input StrongARM that integrates on 240 fF a side and stops once its tail capacitor is full, reset by clkc low, and a set-dominant latch that holds the decision |
 
 The comparator's latch is ratioed rather than a NAND SR latch: the node inside each NAND
 stack floated between two off devices and stopped the simulator as the strobe ended (see
