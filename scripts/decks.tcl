@@ -81,7 +81,7 @@ proc decks::shared {root header netlist decks {max_polls 3600}} {
     foreach {name text} $decks {
         lappend material $name [string map [list $header HEADER $netlist NETLIST] $text]
     }
-    lappend material [usable_header [read_file $header]] [read_file $netlist]
+    lappend material [usable_header [read_file $header]] [usable_header [read_file $netlist]]
     set key [lindex [exec sha256sum << [join $material \n]] 0]
     set folder [file join $root build blocks $key]
     file mkdir $folder
@@ -114,7 +114,8 @@ proc decks::shared {root header netlist decks {max_polls 3600}} {
     error "block runs in $folder did not finish within $max_polls polls"
 }
 
-# A header without the lines that name the bench's own run, which the block decks do not read
+# A header or netlist without its comments and the lines that name the bench's own run, which the
+# block decks do not read
 proc decks::usable_header {text} {
     set lines {}
     foreach line [split $text \n] {

@@ -27,9 +27,10 @@ test shared-once {two benches with equal headers in other folders share one run}
     set top [scratch]
     set one [write [file join $top h1.spice] "* run at tt, fullscale=0.25\n.temp 27\n.param fullscale=0.25"]
     set two [write [file join $top h2.spice] "* run at tt, fullscale=0.5\n.temp 27\n.param fullscale=0.5"]
-    set netlist [write [file join $top cells.spice] "* cells"]
+    set netlist [write [file join $top cells.spice] "* The cells of bench model"]
+    set other [write [file join $top cells2.spice] "* The cells of bench agreement"]
     set first [decks::shared $top $one $netlist [list a [tiny $one $netlist 0.3]]]
-    set second [decks::shared $top $two $netlist [list a [tiny $two $netlist 0.3]]]
+    set second [decks::shared $top $two $other [list a [tiny $two $other 0.3]]]
     list [expr {$first eq $second}] [regexp {v\(a\) = 3\.0+e-01} [decks::read_file [file join $first a run.log]]]
 } -result {1 1}
 
@@ -57,7 +58,7 @@ test shared-unfinished {a run that never ends fails after the last poll} -body {
     set header [write [file join $top h.spice] ".temp 27"]
     set netlist [write [file join $top cells.spice] "* cells"]
     set decks [list a [tiny $header $netlist 0.3]]
-    set key [lindex [exec sha256sum << [join [list a [string map [list $header HEADER $netlist NETLIST] [tiny $header $netlist 0.3]] [decks::usable_header [decks::read_file $header]] [decks::read_file $netlist]] \n]] 0]
+    set key [lindex [exec sha256sum << [join [list a [string map [list $header HEADER $netlist NETLIST] [tiny $header $netlist 0.3]] [decks::usable_header [decks::read_file $header]] [decks::usable_header [decks::read_file $netlist]]] \n]] 0]
     file mkdir [file join $top build blocks $key]
     write [file join $top build blocks $key owner] 1
     decks::shared $top $header $netlist $decks 2
