@@ -141,6 +141,12 @@ Timing
    * - Full-scale conversion, vrefs 0.30 V
      - about 490 clocks
      - 0.25 V range
+   * - Comparator strobe clkc
+     - 257 to 311 ns
+     - after the rising edge, fast_hot to slow_cold (clockgen bench); clkc falls with clk
+   * - Comparator decision at 1 mV
+     - 33 to 59 ns
+     - after clkc, fast_hot to slow_cold (comparator bench), latched before the falling edge
    * - start to busy
      - same edge
      - start is sampled on a rising edge, and busy rises on that edge

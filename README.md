@@ -73,7 +73,7 @@ stay open.
 Two commands do the whole set-up on a fresh machine with the tools below. The first builds
 the netlists and the control logic, converts a default input at the typical corner (two
 conversions back to back, inputs of 127 and 128 LSB in the 0.25 V range, on transistors) and
-prints both codes; it takes about 22 minutes of CPU on one core. The second runs the tests.
+prints both codes; it takes about 12 minutes of CPU on one core. The second runs the tests.
 
 ```
 make convert
@@ -186,6 +186,13 @@ the difference of the two crossings. Gain error is (span/192 - 1) x 100 % of ful
 span is the difference of the fractional codes at 7/8 and 1/8 of scale. A conversion fails
 when valid stays low or its code lies off (vin - vrefs)/LSB by more than 3 + 0.015 times that
 value.
+
+The real-number model takes its parameters from the block benches at the same corner: each
+range's step from the ramp bench, the OTA's gain against its output from the ota bench, the
+comparator's threshold in the converter (`threshold_mv`, with the plates driven by the
+sample-and-hold and the integrator) from the comparator bench, and the ramp's error at each
+strobe against its level from the ramp bench over the full swing. The model and agreement
+benches of one corner share one set of these block runs (`build/blocks/`).
 
 ### Trim
 
