@@ -54,8 +54,9 @@ Slow and cold at the low supply is slow_cold itself, which CI runs.
 Benches
 -------
 
-The benches are those of the sign-off (``ota``, ``loop``, ``ramp`` and ``comparator``) and one
-of our own for the sample-and-hold, ``hold`` (``benches/hold.sp``). The hold bench runs the
+The benches are those of the sign-off (``ota``, ``loop``, ``ramp``, ``comparator``,
+``clockgen`` and ``convert``) and one of our own for the sample-and-hold, ``hold``
+(``benches/hold.sp``). The hold bench runs the
 sample-and-hold with the bias cell, the clock generator and the comparator. Its bottom plate
 sits on a ramp that ends at 0.8 V, as after a full-scale conversion, and then goes back to
 vrefs (0.30 V) while the top plates reconnect to vcm. Four clocks later the plates are held,
@@ -76,29 +77,30 @@ they are defined in ``benches/crossings.toml``, which includes the locked limits
 outside ``signoff/`` so that CI does not run it. The other crossings are locked corners moved
 by ``--at``.
 
-Every figure here comes from the schematic: xschem netlists with the kit's junction areas and
-estimated wire loads, and trim code 7. These runs were made before the integrator core was
-drawn. ``benches/crossings.toml`` now gives the integrator its drawn core and extracted
-netlist, as the sign-off does, so the next ``make crossings`` runs on it with the committed trim code.
+The runs below were made by ``make crossings`` on 8a2e9ea, with the integrator's drawn core
+and extracted netlist and every other block from its schematic, at trim code 5, which was the
+committed code then (the trim bench has since chosen 4 on this design). Besides each block's
+bench, the whole converter converts 5 and then 250 LSB in the 0.5 V range at each crossing,
+because the clock generator's timing is new and its slow edges are where the simulator used to
+stop.
 
 Findings
 --------
 
-Every row of the specification that these benches carry holds at every crossing: the OTA
-keeps at least 68.6 dB from 0.2 to 0.8 V (66.1 dB at 0.18 and 0.85 V), the loop keeps at least 62.4 deg
-of phase margin, the step ratio lies between 2.0002 and 2.0027, and a step settles in 429 ns or less.
-The gain error computed from the mean step at trim code 7 is +0.45 % at worst (fast_low, 0.25
-V range). The sample-and-hold settles after a full-scale kick to within 1 uV at every corner.
+Every row of the specification that these benches carry holds at every crossing. The OTA keeps
+at least 71.3 dB from 0.2 to 0.8 V (68.2 dB at 0.18 and 0.85 V), the loop keeps at least
+64.1 deg of phase margin, the step ratio lies between 2.0001 and 2.0034, and a step settles in
+439 ns or less. The gain error computed from the mean step at trim code 5 is +0.99 % at worst
+(fast_low, 0.25 V range). The whole converter ran through at every crossing with both codes
+right, at 481 to 562 time points and 1.25 to 1.55 s of CPU a clock.
 
-Four figures miss a budget of the architecture. None of them is a row of the specification,
-and the schematics are left as they are.
+The clock generator strobes 226 to 349 ns after the rising edge (fast_low to slow_high),
+inside the 150 to 440 ns of its row, and its phases keep at least 40 ps of gap. The comparator
+decides at 1 mV within 66 ns (slow_hot), so its decision is latched before the falling edge at
+every crossing. Its threshold in the converter lies between 3.0 and 4.1 mV.
 
-After the core was drawn, the OTA's second stage went from 2.4 to 3.6 uA for the phase margin
-on the extracted core. The loop bench alone was then run again at the five crossings on the
-drawn core (``signoff sim benches/crossings.toml loop --corner CROSSING``): the phase margin
-is 64.1 deg or more, and the unity-gain frequency is 2.49 MHz at slow_hot and 2.44 MHz at
-fast_low, still short of 2.5 MHz, and 2.54 MHz or more at the other three. The table below
-is from the run before that change.
+These figures miss a budget of the architecture. The comparator's rows stand in
+``signoff/pending`` for the locked corners, and the others as open items.
 
 .. list-table::
    :header-rows: 1
@@ -108,29 +110,30 @@ is from the run before that change.
      - Crossing
      - Result
      - Cause
+   * - Comparator noise, at most 60 uV rms
+     - every crossing but slow_high
+     - 60 to 79 uV
+     - The input pair gives nearly all of it, and it grows when hot; the larger integration
+       capacitors that would lower it cost power and plate leakage (``doc/failures.rst``).
+   * - Comparator power, at most 0.6 uW
+     - fast_wcs
+     - 0.753 uW
+     - The integration capacitors charge from the high supply on every strobe.
+   * - Comparator residue, at most 1 uV a decision
+     - slow_hot, fast_low, fast_wcs
+     - 1.15 to 2.70 uV
+     - The conducting input device's gate tunnels into its channel while it stays inverted for
+       the rest of the strobe, more when hot.
+   * - Loop unity-gain frequency, at least 2.5 MHz
+     - slow_hot, fast_low
+     - 2.49 and 2.44 MHz
+     - The OTA's bandwidth falls when it is hot at the low supply. The settling that the
+       bandwidth serves is met (423 and 439 ns against 500 ns).
    * - vcm, window 0.65 to 0.85 V
      - slow_hot
      - 0.855 V
-     - The vcm source in the bias cell rises with a slow process and with temperature. The
-       design review saw 0.850 V here. The top plates still settle and the comparator still
-       decides (offset -0.11 mV, 17.3 ns at 1 mV) with its inputs at 0.855 V and a 1.08 V supply.
-   * - Loop unity-gain frequency, at least 2.5 MHz
-     - slow_hot, fast_low, fast_wcs
-     - 2.46, 2.38 and 2.44 MHz
-     - The OTA's bandwidth falls when it is hot, at either process. The settling row that the
-       bandwidth serves is still met (422, 429 and 420 ns against 500 ns). The loop bench was
-       not run at the locked fast_hot here.
-   * - Comparator power, at most 0.1 uW
-     - fast_wcs
-     - 0.145 uW
-     - The comparator draws more on each strobe when fast, hot and at the high supply. It was
-       not run at the locked fast_hot here. The power row of the specification is judged at tt
-       only, where the README gives 5.79 uW for the whole converter.
-   * - Comparator noise, 60 uV rms
-     - every crossing
-     - 161 to 219 uV rms
-     - The input pair of about 1 um^2 a side, as for the locked corners, where the same miss
-       stands in the pending list.
+     - The vcm source in the bias cell rises with a slow process and with temperature. The top
+       plates still settle and the comparator still decides there.
 
 Results
 -------
@@ -149,503 +152,653 @@ Results
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB (specification)
      - ss, 1.32 V, -20 C, wcs passives
-     - 79.4 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 79.0 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - OTA DC gain at 0.18 and 0.85 V
      - at least 50 dB to 0.85 V (architecture)
      - ss, 1.32 V, -20 C, wcs passives
-     - 79.0 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 78.5 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - OTA offset
      - reported
      - ss, 1.32 V, -20 C, wcs passives
-     - -0.16 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - -0.03 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Loop phase margin, ramp and reset
      - at least 60 deg (specification)
      - ss, 1.32 V, -20 C, wcs passives
-     - 70.5 deg, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 69.2 deg, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Loop unity-gain frequency
      - at least 2.5 MHz (architecture)
      - ss, 1.32 V, -20 C, wcs passives
-     - 4.62 MHz, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 4.64 MHz, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Step ratio of the ranges
      - 1.98 to 2.02 (specification)
      - ss, 1.32 V, -20 C, wcs passives
-     - 2.0002, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 2.0001, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Step settling to 1 %
      - at most 500 ns (architecture)
      - ss, 1.32 V, -20 C, wcs passives
-     - 398 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
-   * - Gain error from the mean step, trim code 7, 0.25 V range
+     - 420 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Gain error from the mean step, committed trim code, 0.25 V range
      - -1.5 to 1.5 % FS (specification)
      - ss, 1.32 V, -20 C, wcs passives
-     - +0.019 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
-   * - Gain error from the mean step, trim code 7, 0.5 V range
+     - +0.248 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Gain error from the mean step, committed trim code, 0.5 V range
      - -1.5 to 1.5 % FS (specification)
      - ss, 1.32 V, -20 C, wcs passives
-     - +0.009 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
-   * - Strobe after phi1
-     - at least 20 ns (architecture)
+     - +0.243 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Strobe after the rising clock edge
+     - 150 to 440 ns (architecture)
      - ss, 1.32 V, -20 C, wcs passives
-     - 41.0 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
-   * - vbase disturbance at the strobe
+     - 349 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Gap from phi1 low to phi2e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 72 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Gap from phi2 low to phi1e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 79 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - phi1e falling ahead of phi1
+     - positive (architecture)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 293 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - phi2e falling ahead of phi2
+     - positive (architecture)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 78 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Largest excursion of a clockgen node past a rail
      - reported
      - ss, 1.32 V, -20 C, wcs passives
-     - 0.094 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 43.8 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Comparator offset
      - within 10 mV (architecture, 3 sigma)
      - ss, 1.32 V, -20 C, wcs passives
-     - -0.08 mV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - -0.00 mV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Comparator decision at 1 mV overdrive
      - reported
      - ss, 1.32 V, -20 C, wcs passives
-     - 10.7 ns
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 42.8 ns
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Comparator noise, estimate from .noise
-     - 60 uV rms (architecture), reported
+     - at most 60 uV rms (architecture, two-step mode)
      - ss, 1.32 V, -20 C, wcs passives
-     - 161 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 55 uV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Comparator power
-     - at most 0.1 uW (architecture)
+     - at most 0.6 uW (architecture, two-step mode)
      - ss, 1.32 V, -20 C, wcs passives
-     - 0.082 uW, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 0.567 uW, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Comparator strobe residue on the held plates, a decision
+     - at most 1 uV (architecture, two-step mode)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 0.20 uV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+   * - Comparator threshold in the converter
+     - reported
+     - ss, 1.32 V, -20 C, wcs passives
+     - 4.06 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - vcm
      - 0.65 to 0.85 V (architecture)
      - ss, 1.32 V, -20 C, wcs passives
      - 0.812 V, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - vcm at the hold after a full-scale kick, from idle
      - reported
      - ss, 1.32 V, -20 C, wcs passives
-     - -0.0 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 0.4 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Top plates inp - inn at the hold after a full-scale kick
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ss, 1.32 V, -20 C, wcs passives
      - 0.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - Bottom plate from vrefs at the hold
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ss, 1.32 V, -20 C, wcs passives
      - 0.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - inp - inn over the first five strobes
      - reported
      - ss, 1.32 V, -20 C, wcs passives
-     - 5.8 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
+     - 3.7 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_crossing_slow_high``
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB (specification)
      - ss, 1.08 V, 85 C, wcs passives
-     - 75.3 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 73.7 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - OTA DC gain at 0.18 and 0.85 V
      - at least 50 dB to 0.85 V (architecture)
      - ss, 1.08 V, 85 C, wcs passives
-     - 73.1 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 70.8 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - OTA offset
      - reported
      - ss, 1.08 V, 85 C, wcs passives
-     - -0.39 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - -0.19 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Loop phase margin, ramp and reset
      - at least 60 deg (specification)
      - ss, 1.08 V, 85 C, wcs passives
-     - 73.9 deg, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 74.8 deg, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Loop unity-gain frequency
      - at least 2.5 MHz (architecture)
      - ss, 1.08 V, 85 C, wcs passives
-     - 2.46 MHz, missed
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 2.49 MHz, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Step ratio of the ranges
      - 1.98 to 2.02 (specification)
      - ss, 1.08 V, 85 C, wcs passives
-     - 2.0003, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 2.0006, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Step settling to 1 %
      - at most 500 ns (architecture)
      - ss, 1.08 V, 85 C, wcs passives
-     - 422 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
-   * - Gain error from the mean step, trim code 7, 0.25 V range
+     - 423 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Gain error from the mean step, committed trim code, 0.25 V range
      - -1.5 to 1.5 % FS (specification)
      - ss, 1.08 V, 85 C, wcs passives
-     - +0.079 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
-   * - Gain error from the mean step, trim code 7, 0.5 V range
+     - +0.257 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Gain error from the mean step, committed trim code, 0.5 V range
      - -1.5 to 1.5 % FS (specification)
      - ss, 1.08 V, 85 C, wcs passives
-     - +0.064 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
-   * - Strobe after phi1
-     - at least 20 ns (architecture)
+     - +0.229 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Strobe after the rising clock edge
+     - 150 to 440 ns (architecture)
      - ss, 1.08 V, 85 C, wcs passives
-     - 75.3 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
-   * - vbase disturbance at the strobe
+     - 300 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Gap from phi1 low to phi2e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 138 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Gap from phi2 low to phi1e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 146 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - phi1e falling ahead of phi1
+     - positive (architecture)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 501 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - phi2e falling ahead of phi2
+     - positive (architecture)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 137 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Largest excursion of a clockgen node past a rail
      - reported
      - ss, 1.08 V, 85 C, wcs passives
-     - 0.008 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 36.7 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Comparator offset
      - within 10 mV (architecture, 3 sigma)
      - ss, 1.08 V, 85 C, wcs passives
-     - -0.11 mV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - -0.01 mV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Comparator decision at 1 mV overdrive
      - reported
      - ss, 1.08 V, 85 C, wcs passives
-     - 17.3 ns
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 65.9 ns
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Comparator noise, estimate from .noise
-     - 60 uV rms (architecture), reported
+     - at most 60 uV rms (architecture, two-step mode)
      - ss, 1.08 V, 85 C, wcs passives
-     - 219 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 74 uV, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Comparator power
-     - at most 0.1 uW (architecture)
+     - at most 0.6 uW (architecture, two-step mode)
      - ss, 1.08 V, 85 C, wcs passives
-     - 0.059 uW, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 0.387 uW, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Comparator strobe residue on the held plates, a decision
+     - at most 1 uV (architecture, two-step mode)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 1.15 uV, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+   * - Comparator threshold in the converter
+     - reported
+     - ss, 1.08 V, 85 C, wcs passives
+     - 3.38 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - vcm
      - 0.65 to 0.85 V (architecture)
      - ss, 1.08 V, 85 C, wcs passives
      - 0.855 V, missed
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - vcm at the hold after a full-scale kick, from idle
      - reported
      - ss, 1.08 V, 85 C, wcs passives
-     - -0.5 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - -0.6 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Top plates inp - inn at the hold after a full-scale kick
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ss, 1.08 V, 85 C, wcs passives
      - 0.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - Bottom plate from vrefs at the hold
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ss, 1.08 V, 85 C, wcs passives
      - 1.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - inp - inn over the first five strobes
      - reported
      - ss, 1.08 V, 85 C, wcs passives
-     - 5.6 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
+     - 7.4 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_cold --at temp=85 --out build/signoff/runs_crossing_slow_hot``
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB (specification)
      - ff, 1.08 V, 85 C, bcs passives
-     - 68.6 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 71.3 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - OTA DC gain at 0.18 and 0.85 V
      - at least 50 dB to 0.85 V (architecture)
      - ff, 1.08 V, 85 C, bcs passives
-     - 66.1 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 68.2 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - OTA offset
      - reported
      - ff, 1.08 V, 85 C, bcs passives
-     - -0.79 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - -0.40 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Loop phase margin, ramp and reset
      - at least 60 deg (specification)
      - ff, 1.08 V, 85 C, bcs passives
-     - 62.4 deg, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 64.1 deg, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Loop unity-gain frequency
      - at least 2.5 MHz (architecture)
      - ff, 1.08 V, 85 C, bcs passives
-     - 2.38 MHz, missed
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 2.44 MHz, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Step ratio of the ranges
      - 1.98 to 2.02 (specification)
      - ff, 1.08 V, 85 C, bcs passives
-     - 2.0027, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 2.0034, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Step settling to 1 %
      - at most 500 ns (architecture)
      - ff, 1.08 V, 85 C, bcs passives
-     - 429 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
-   * - Gain error from the mean step, trim code 7, 0.25 V range
+     - 439 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Gain error from the mean step, committed trim code, 0.25 V range
      - -1.5 to 1.5 % FS (specification)
      - ff, 1.08 V, 85 C, bcs passives
-     - +0.446 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
-   * - Gain error from the mean step, trim code 7, 0.5 V range
+     - +0.992 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Gain error from the mean step, committed trim code, 0.5 V range
      - -1.5 to 1.5 % FS (specification)
      - ff, 1.08 V, 85 C, bcs passives
-     - +0.312 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
-   * - Strobe after phi1
-     - at least 20 ns (architecture)
+     - +0.819 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Strobe after the rising clock edge
+     - 150 to 440 ns (architecture)
      - ff, 1.08 V, 85 C, bcs passives
-     - 55.7 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
-   * - vbase disturbance at the strobe
+     - 226 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Gap from phi1 low to phi2e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 57 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Gap from phi2 low to phi1e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 72 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - phi1e falling ahead of phi1
+     - positive (architecture)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 270 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - phi2e falling ahead of phi2
+     - positive (architecture)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 66 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Largest excursion of a clockgen node past a rail
      - reported
      - ff, 1.08 V, 85 C, bcs passives
-     - 0.023 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 33.5 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Comparator offset
      - within 10 mV (architecture, 3 sigma)
      - ff, 1.08 V, 85 C, bcs passives
-     - -0.13 mV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - -0.00 mV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Comparator decision at 1 mV overdrive
      - reported
      - ff, 1.08 V, 85 C, bcs passives
-     - 11.7 ns
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 31.4 ns
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Comparator noise, estimate from .noise
-     - 60 uV rms (architecture), reported
+     - at most 60 uV rms (architecture, two-step mode)
      - ff, 1.08 V, 85 C, bcs passives
-     - 219 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 79 uV, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Comparator power
-     - at most 0.1 uW (architecture)
+     - at most 0.6 uW (architecture, two-step mode)
      - ff, 1.08 V, 85 C, bcs passives
-     - 0.092 uW, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 0.368 uW, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Comparator strobe residue on the held plates, a decision
+     - at most 1 uV (architecture, two-step mode)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 2.38 uV, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+   * - Comparator threshold in the converter
+     - reported
+     - ff, 1.08 V, 85 C, bcs passives
+     - 3.00 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - vcm
      - 0.65 to 0.85 V (architecture)
      - ff, 1.08 V, 85 C, bcs passives
      - 0.692 V, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - vcm at the hold after a full-scale kick, from idle
      - reported
      - ff, 1.08 V, 85 C, bcs passives
-     - -0.1 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - -0.0 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Top plates inp - inn at the hold after a full-scale kick
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ff, 1.08 V, 85 C, bcs passives
      - 0.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - Bottom plate from vrefs at the hold
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ff, 1.08 V, 85 C, bcs passives
      - -0.6 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - inp - inn over the first five strobes
      - reported
      - ff, 1.08 V, 85 C, bcs passives
-     - 23.0 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
+     - 38.2 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_crossing_fast_low``
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB (specification)
      - ss, 1.08 V, -20 C, bcs passives
-     - 79.0 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 78.5 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - OTA DC gain at 0.18 and 0.85 V
      - at least 50 dB to 0.85 V (architecture)
      - ss, 1.08 V, -20 C, bcs passives
-     - 78.6 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 78.0 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - OTA offset
      - reported
      - ss, 1.08 V, -20 C, bcs passives
-     - -0.16 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - -0.02 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Loop phase margin, ramp and reset
      - at least 60 deg (specification)
      - ss, 1.08 V, -20 C, bcs passives
-     - 68.3 deg, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 68.0 deg, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Loop unity-gain frequency
      - at least 2.5 MHz (architecture)
      - ss, 1.08 V, -20 C, bcs passives
      - 3.90 MHz, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Step ratio of the ranges
      - 1.98 to 2.02 (specification)
      - ss, 1.08 V, -20 C, bcs passives
-     - 2.0003, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 2.0002, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Step settling to 1 %
      - at most 500 ns (architecture)
      - ss, 1.08 V, -20 C, bcs passives
-     - 278 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
-   * - Gain error from the mean step, trim code 7, 0.25 V range
+     - 288 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Gain error from the mean step, committed trim code, 0.25 V range
      - -1.5 to 1.5 % FS (specification)
      - ss, 1.08 V, -20 C, bcs passives
-     - +0.060 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
-   * - Gain error from the mean step, trim code 7, 0.5 V range
+     - +0.375 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Gain error from the mean step, committed trim code, 0.5 V range
      - -1.5 to 1.5 % FS (specification)
      - ss, 1.08 V, -20 C, bcs passives
-     - +0.047 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
-   * - Strobe after phi1
-     - at least 20 ns (architecture)
+     - +0.364 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Strobe after the rising clock edge
+     - 150 to 440 ns (architecture)
      - ss, 1.08 V, -20 C, bcs passives
-     - 45.0 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
-   * - vbase disturbance at the strobe
+     - 264 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Gap from phi1 low to phi2e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 128 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Gap from phi2 low to phi1e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 130 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - phi1e falling ahead of phi1
+     - positive (architecture)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 523 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - phi2e falling ahead of phi2
+     - positive (architecture)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 153 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Largest excursion of a clockgen node past a rail
      - reported
      - ss, 1.08 V, -20 C, bcs passives
-     - 0.061 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 45.0 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Comparator offset
      - within 10 mV (architecture, 3 sigma)
      - ss, 1.08 V, -20 C, bcs passives
-     - -0.08 mV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - -0.00 mV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Comparator decision at 1 mV overdrive
      - reported
      - ss, 1.08 V, -20 C, bcs passives
-     - 13.8 ns
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 51.3 ns
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Comparator noise, estimate from .noise
-     - 60 uV rms (architecture), reported
+     - at most 60 uV rms (architecture, two-step mode)
      - ss, 1.08 V, -20 C, bcs passives
-     - 171 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 60 uV, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Comparator power
-     - at most 0.1 uW (architecture)
+     - at most 0.6 uW (architecture, two-step mode)
      - ss, 1.08 V, -20 C, bcs passives
-     - 0.052 uW, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 0.302 uW, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Comparator strobe residue on the held plates, a decision
+     - at most 1 uV (architecture, two-step mode)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 0.57 uV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+   * - Comparator threshold in the converter
+     - reported
+     - ss, 1.08 V, -20 C, bcs passives
+     - 3.66 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - vcm
      - 0.65 to 0.85 V (architecture)
      - ss, 1.08 V, -20 C, bcs passives
      - 0.809 V, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - vcm at the hold after a full-scale kick, from idle
      - reported
      - ss, 1.08 V, -20 C, bcs passives
      - -0.0 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Top plates inp - inn at the hold after a full-scale kick
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ss, 1.08 V, -20 C, bcs passives
      - 0.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - Bottom plate from vrefs at the hold
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ss, 1.08 V, -20 C, bcs passives
      - 0.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - inp - inn over the first five strobes
      - reported
      - ss, 1.08 V, -20 C, bcs passives
-     - 6.7 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
+     - 15.0 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner slow_bcs --out build/signoff/runs_crossing_slow_bcs``
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB (specification)
      - ff, 1.32 V, 85 C, wcs passives
-     - 68.8 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 71.6 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - OTA DC gain at 0.18 and 0.85 V
      - at least 50 dB to 0.85 V (architecture)
      - ff, 1.32 V, 85 C, wcs passives
-     - 66.2 dB, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 68.4 dB, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - OTA offset
      - reported
      - ff, 1.32 V, 85 C, wcs passives
-     - -0.77 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - -0.38 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Loop phase margin, ramp and reset
      - at least 60 deg (specification)
      - ff, 1.32 V, 85 C, wcs passives
-     - 73.0 deg, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 74.1 deg, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Loop unity-gain frequency
      - at least 2.5 MHz (architecture)
      - ff, 1.32 V, 85 C, wcs passives
-     - 2.44 MHz, missed
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 2.54 MHz, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Step ratio of the ranges
      - 1.98 to 2.02 (specification)
      - ff, 1.32 V, 85 C, wcs passives
-     - 2.0025, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 2.0030, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Step settling to 1 %
      - at most 500 ns (architecture)
      - ff, 1.32 V, 85 C, wcs passives
-     - 420 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
-   * - Gain error from the mean step, trim code 7, 0.25 V range
+     - 402 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Gain error from the mean step, committed trim code, 0.25 V range
      - -1.5 to 1.5 % FS (specification)
      - ff, 1.32 V, 85 C, wcs passives
-     - +0.400 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
-   * - Gain error from the mean step, trim code 7, 0.5 V range
+     - +0.840 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Gain error from the mean step, committed trim code, 0.5 V range
      - -1.5 to 1.5 % FS (specification)
      - ff, 1.32 V, 85 C, wcs passives
-     - +0.275 %, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
-   * - Strobe after phi1
-     - at least 20 ns (architecture)
+     - +0.687 %, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Strobe after the rising clock edge
+     - 150 to 440 ns (architecture)
      - ff, 1.32 V, 85 C, wcs passives
-     - 52.5 ns, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
-   * - vbase disturbance at the strobe
+     - 303 ns, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Gap from phi1 low to phi2e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 40 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Gap from phi2 low to phi1e rising, at 0.1 of the supply
+     - positive (architecture)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 54 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - phi1e falling ahead of phi1
+     - positive (architecture)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 183 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - phi2e falling ahead of phi2
+     - positive (architecture)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 40 ps, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Largest excursion of a clockgen node past a rail
      - reported
      - ff, 1.32 V, 85 C, wcs passives
-     - 0.040 mV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 37.7 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Comparator offset
      - within 10 mV (architecture, 3 sigma)
      - ff, 1.32 V, 85 C, wcs passives
-     - -0.11 mV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 0.01 mV, met
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Comparator decision at 1 mV overdrive
      - reported
      - ff, 1.32 V, 85 C, wcs passives
-     - 10.5 ns
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 38.0 ns
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Comparator noise, estimate from .noise
-     - 60 uV rms (architecture), reported
+     - at most 60 uV rms (architecture, two-step mode)
      - ff, 1.32 V, 85 C, wcs passives
-     - 194 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 64 uV, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Comparator power
-     - at most 0.1 uW (architecture)
+     - at most 0.6 uW (architecture, two-step mode)
      - ff, 1.32 V, 85 C, wcs passives
-     - 0.145 uW, missed
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 0.753 uW, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Comparator strobe residue on the held plates, a decision
+     - at most 1 uV (architecture, two-step mode)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 2.70 uV, missed
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+   * - Comparator threshold in the converter
+     - reported
+     - ff, 1.32 V, 85 C, wcs passives
+     - 3.31 mV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - vcm
      - 0.65 to 0.85 V (architecture)
      - ff, 1.32 V, 85 C, wcs passives
      - 0.694 V, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - vcm at the hold after a full-scale kick, from idle
      - reported
      - ff, 1.32 V, 85 C, wcs passives
-     - -0.0 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - -0.1 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Top plates inp - inn at the hold after a full-scale kick
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ff, 1.32 V, 85 C, wcs passives
      - 0.0 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - Bottom plate from vrefs at the hold
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
      - ff, 1.32 V, 85 C, wcs passives
      - 0.3 uV, met
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - inp - inn over the first five strobes
      - reported
      - ff, 1.32 V, 85 C, wcs passives
-     - 22.6 uV
-     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
+     - 29.4 uV
+     - ``signoff sim benches/crossings.toml ota loop ramp comparator hold clockgen --samples 0 -j 2 --corner fast_wcs --out build/signoff/runs_crossing_fast_wcs``
    * - vcm
      - 0.65 to 0.85 V (architecture)
      - ff, 1.32 V, 85 C, bcs passives
@@ -664,7 +817,7 @@ Results
    * - vcm at the hold after a full-scale kick, from idle
      - reported
      - ff, 1.32 V, 85 C, bcs passives
-     - -0.0 uV
+     - 0.0 uV
      - ``signoff sim benches/crossings.toml hold --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/runs_crossing_locked``
    * - vcm at the hold after a full-scale kick, from idle
      - reported
@@ -674,7 +827,7 @@ Results
    * - vcm at the hold after a full-scale kick, from idle
      - reported
      - tt, 1.2 V, 27 C, typ passives
-     - -0.6 uV
+     - -0.4 uV
      - ``signoff sim benches/crossings.toml hold --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/runs_crossing_locked``
    * - Top plates inp - inn at the hold after a full-scale kick
      - within 98 uV, 0.1 LSB of the 0.25 V range (architecture)
@@ -709,17 +862,92 @@ Results
    * - inp - inn over the first five strobes
      - reported
      - ff, 1.32 V, 85 C, bcs passives
-     - 24.0 uV
+     - 36.3 uV
      - ``signoff sim benches/crossings.toml hold --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/runs_crossing_locked``
    * - inp - inn over the first five strobes
      - reported
      - ss, 1.08 V, -20 C, wcs passives
-     - 5.8 uV
+     - 12.0 uV
      - ``signoff sim benches/crossings.toml hold --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/runs_crossing_locked``
    * - inp - inn over the first five strobes
      - reported
      - tt, 1.2 V, 27 C, typ passives
-     - 9.6 uV
+     - 10.9 uV
      - ``signoff sim benches/crossings.toml hold --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/runs_crossing_locked``
+   * - Failed conversions, 5 then 250 LSB in the 0.5 V range
+     - 0 (specification)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 0, met
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_convert_slow_high``
+   * - Accepted time points a clock of the whole converter
+     - at most 450 at tt (architecture)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 562
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_convert_slow_high``
+   * - CPU a clock of the whole converter
+     - at most 1.2 s (architecture)
+     - ss, 1.32 V, -20 C, wcs passives
+     - 1.55 s
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_cold --at vdd=1.32 --out build/signoff/runs_convert_slow_high``
+   * - Failed conversions, 5 then 250 LSB in the 0.5 V range
+     - 0 (specification)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 0, met
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_cold --at temp=85 --out build/signoff/runs_convert_slow_hot``
+   * - Accepted time points a clock of the whole converter
+     - at most 450 at tt (architecture)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 512
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_cold --at temp=85 --out build/signoff/runs_convert_slow_hot``
+   * - CPU a clock of the whole converter
+     - at most 1.2 s (architecture)
+     - ss, 1.08 V, 85 C, wcs passives
+     - 1.34 s
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_cold --at temp=85 --out build/signoff/runs_convert_slow_hot``
+   * - Failed conversions, 5 then 250 LSB in the 0.5 V range
+     - 0 (specification)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 0, met
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_convert_fast_low``
+   * - Accepted time points a clock of the whole converter
+     - at most 450 at tt (architecture)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 481
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_convert_fast_low``
+   * - CPU a clock of the whole converter
+     - at most 1.2 s (architecture)
+     - ff, 1.08 V, 85 C, bcs passives
+     - 1.25 s
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner fast_hot --at vdd=1.08 --out build/signoff/runs_convert_fast_low``
+   * - Failed conversions, 5 then 250 LSB in the 0.5 V range
+     - 0 (specification)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 0, met
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_bcs --out build/signoff/runs_convert_slow_bcs``
+   * - Accepted time points a clock of the whole converter
+     - at most 450 at tt (architecture)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 529
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_bcs --out build/signoff/runs_convert_slow_bcs``
+   * - CPU a clock of the whole converter
+     - at most 1.2 s (architecture)
+     - ss, 1.08 V, -20 C, bcs passives
+     - 1.44 s
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner slow_bcs --out build/signoff/runs_convert_slow_bcs``
+   * - Failed conversions, 5 then 250 LSB in the 0.5 V range
+     - 0 (specification)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 0, met
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner fast_wcs --out build/signoff/runs_convert_fast_wcs``
+   * - Accepted time points a clock of the whole converter
+     - at most 450 at tt (architecture)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 513
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner fast_wcs --out build/signoff/runs_convert_fast_wcs``
+   * - CPU a clock of the whole converter
+     - at most 1.2 s (architecture)
+     - ff, 1.32 V, 85 C, wcs passives
+     - 1.31 s
+     - ``signoff sim benches/crossings.toml convert --at fullscale=0.5 --at code=250 --corner fast_wcs --out build/signoff/runs_convert_fast_wcs``
 
 .. end results
