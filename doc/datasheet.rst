@@ -164,7 +164,7 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case passi
 fast_hot (ff, 1.32 V, 85 C, best-case passives). Mismatch rows take 10 fixed seeds at tt.
 "Extracted" means the whole converter on transistors with the drawn integrator core taken from
 its extraction and the other blocks from their schematics. "Model" means the real-number model
-with its parameters from block simulations at the same corner. "CI 4916dc1" is the clean-clone
+with its parameters from block simulations at the same corner. "CI @CI@" is the clean-clone
 ``.ci/run`` of that commit, from whose run folders the figures were read. Each figure is the
 worst over the corners and both ranges unless the row says otherwise.
 
@@ -294,14 +294,15 @@ worst over the corners and both ranges unless the row says otherwise.
      - CI 4916dc1
 
 The mid-scale input of the agreement bench lies 128.5 LSB above vrefs at 0.25 V. The model
-reads 0.02 to 0.26 LSB above the transistors at tt and slow_cold, and about 0.7 LSB above them
-at fast_hot, where the held top plate droops through the off top-plate switches. The model
-carries no droop. It takes each range's step as the mean of the first 64 steps of the ramp
-bench, so it also misses any change of the step higher up the ramp.
+reads @agree_low@ LSB from the transistors at tt and slow_cold, and @agree_fh@ LSB above them at
+fast_hot, where the held top plate droops through the off top-plate switches and the comparator's
+gates. The model carries no droop. It takes each range's step as the mean of the first 64 steps
+of the ramp bench, so it also misses any change of the step higher up the ramp.
 
-The model's INL stays within 0.0011 LSB because its only nonlinear term is the OTA's finite
-gain, which stays above 68 dB from 0.18 to 0.85 V at every corner. INL on transistors over
-all 256 codes is not simulated: a whole-converter run costs about 2.5 s of CPU a clock.
+The model's INL stays within @inl_max@ LSB. Its nonlinear terms are the OTA's finite gain,
+which stays above 68 dB from 0.18 to 0.85 V at every corner, and the ramp's error at each
+strobe against its level, which the ramp bench measures over the full swing. INL on transistors
+over all 256 codes is not simulated: a whole-converter run costs 1.4 to 1.6 s of CPU a clock.
 
 Trim procedure
 --------------
@@ -321,11 +322,11 @@ is an integer, one conversion pair resolves the span to one count, about 0.52 % 
 For a finer result, repeat the pair with the inputs moved by a fraction of an LSB and average
 the spans. Eight pairs stepped by 1/8 LSB resolve it to about 0.07 %.
 
-Worked example, from the trim bench at tt with the drawn integrator core (CI 8a6ef6b). At
-code 8 the 0.25 V range gave a span of 194.61 LSB from its fractional codes, an error of
-+1.360 %, and the 0.5 V range +1.314 %. Their mean is +1.337 %, which is 3.42 codes, so the
-bench chose 8 - 3 = 5. That code is committed in ``spice/trim.spice``, and at code 5 the gain
-errors are -0.04 to +0.18 % over every corner and both ranges.
+Worked example, from the trim bench at tt with the drawn integrator core (CI 8a2e9ea). At
+code 8 the 0.25 V range gave a span of 194.79 LSB from its fractional codes, an error of
++1.456 %, and the 0.5 V range +1.487 %. Their mean is +1.471 %, which is 3.77 codes, so the
+bench chose 8 - 4 = 4. That code is committed in ``spice/trim.spice``, and at code 4 the gain
+errors are @trim_gain@ over every corner and both ranges (CI @CI@).
 
 Area
 ----
@@ -353,27 +354,32 @@ that the OpenROAD flow placed and routed.
      - 1,930
      - estimate: 2 x 1 pF cap_cmim, 8 MOS
    * - clockgen
-     - 1,260
-     - estimate: 46 MOS and 86 um^2 of cap_cmim
+     - 870
+     - estimate: 33 MOS and 46 um^2 of cap_cmim
    * - comparator
-     - 480
-     - estimate: 19 MOS
+     - 1,870
+     - estimate: 996 um^2 of cap_cmim, 23 MOS
    * - pesra_ctrl
      - 13,850
      - routed die of 117.7 x 117.7 um, 198 cells
    * - whole IP
-     - about 83,000
+     - about 85,000
      - sum plus 15 % for the top-level wiring
 
 Power
 -----
 
-At tt, 1.2 V and 1 MHz the analog supply takes 7.34 uW averaged over conversions (transfer
-bench, CI 8a6ef6b). The OTA and the bias alone take 6.67 uW at their operating point (ota
-bench at tt, ``bias_ota_uw``), 5.94 uW at slow_cold and 7.42 uW at fast_hot. The comparator
-takes 0.145 uW at fast_hot while strobed once a clock (comparator bench). The remainder of
-about 0.6 uW at tt is the clock generator's edges and the switch drivers. The control logic's
-supply is not simulated, since it runs in ngspice as a Verilator model.
+At tt, 1.2 V and 1 MHz the analog supply takes @power_tt@ averaged over conversions (transfer
+bench, CI @CI@), against 12 uW. The OTA and the bias alone take 6.67 uW at their operating
+point (ota bench at tt, ``bias_ota_uw``). The comparator takes 0.44 uW at tt and 0.63 uW at
+fast_hot, strobed once a clock (comparator bench), because its integration capacitors are sized
+for the noise of the two-step mode. The clock generator with the switch gates that it drives
+takes 2.71 uW at tt (clockgen bench with the clock generator on a supply of its own, a scratch
+run). Most of that is current through the strobe's snap inverter, whose input falls slowly
+from the mirrored-current delay for about 290 ns of every clock: with that inverter at a fifth
+of its width the same bench gave 0.79 uW (``doc/failures.rst``). At fast_hot
+the whole analog supply takes @power_fh@ (transfer bench, not a row of the specification). The
+control logic's supply is not simulated, since it runs in ngspice as a Verilator model.
 
 .. list-table::
    :header-rows: 1
@@ -386,13 +392,13 @@ supply is not simulated, since it runs in ngspice as a Verilator model.
      - 6.67
      - ota bench, tt, operating point
    * - comparator
-     - at most 0.145
-     - comparator bench, fast_hot
-   * - clockgen and switches
-     - about 0.6
-     - the rest of the transfer bench's 7.34 uW
+     - 0.44 (0.63 at fast_hot)
+     - comparator bench
+   * - clockgen and switch gates
+     - 2.71
+     - clockgen bench, tt, on a supply of its own
    * - whole analog
-     - 7.34
+     - @power_tt_short@
      - transfer bench, tt
 
 Plots
@@ -428,8 +434,10 @@ The drawn integrator core.
 Limits and open items
 ---------------------
 
-The comparator's noise estimate (171 to 195 uV rms) is above the 60 uV budget of the
-architecture, the held plate droops 15.1 mV over a full-scale hold at fast_hot against a
-budget of 0.6 mV, and only the integrator core is drawn. These stand, with every other open
-item, in ``signoff/pending`` of the project, and ``signoff run signoff/pesra.toml`` prints
-them.
+The comparator misses its two-step budgets of 60 uV rms of noise (65 uV at tt, 68 uV at
+fast_hot), 0.6 uW (0.63 uW at fast_hot) and 1 uV of residue a decision (3.65 uV at fast_hot),
+and the ramp and vbase at the strobe lie up to 0.54 LSB10 (fast_hot) from their settled values
+against 0.1 LSB10. The held plate droops 15.1 mV over a full-scale hold at fast_hot against a
+budget of 0.6 mV, a clock of the whole converter costs 1.40 to 1.58 s of CPU against 1.2 s, and
+only the integrator core is drawn. These stand, with every other open item, in
+``signoff/pending`` of the project, and ``signoff run signoff/pesra.toml`` prints them.

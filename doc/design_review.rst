@@ -44,7 +44,8 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - The trim code is computed from one mid-code transfer in each range; model and
        agreement are separate benches; ``transfer`` runs at vrefs 0.25 V.
      - Seconds of CPU a clock of the whole converter at tt and at slow_cold with reltol 1e-5,
-       in the README (2.4 s at tt and 2.3 s at slow_cold, at xtrtol 4); the trim bench runs in CI.
+       in the README (1.40 s at tt and 1.58 s at slow_cold on the convert bench, at xtrtol 4);
+       the trim bench runs in CI.
    * - R4
      - With vrefs 0.55 V in the 0.25 V range the signal count wrapped the 9-bit counter and
        gave code 0 with valid high; with vrefs 0.75 V in the 0.5 V range the conversion hung.
@@ -228,7 +229,9 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
      - minor
      - The budget is differential. Besides, with clkc high for the whole high half the
        comparator's input pair drew gate current out of inn (50 uV/us at fast_hot, a gain
-       error of -2.2 %), so the strobe is now a 60 ns pulse.
+       error of -2.2 %), so the strobe was made a 60 ns pulse. The settled strobe of D1 holds
+       clkc for the last 210 ns or so of phi1 again, with the comparator for ten bits, whose
+       charge on the plates a decision the ``comparator_residue`` row judges.
      - ``gain_error`` at fast_hot, run. ``make design-runs`` (schematic, run): over a 402 us
        hold at fast_hot inp - inn moves +15.1 mV with inp at 0.080 V and +0.95 mV at 0.649 V,
        against 0.6 mV, which misses (``sh_droop_fast_hot`` in ``signoff/pending``). The first

@@ -44,6 +44,17 @@ Phase inverters kicked their outputs past the rails
    the rails, and the early phases lead the late ones by 5 to 18 ns at the three corners
    (a scratch bench of the clockgen with estimated phase loads).
 
+Strobe delay raised the analog supply power
+   With the settled strobe the transfer bench's analog supply power rose from 7.34 uW to
+   9.59 uW at tt (CI 8a2e9ea), and it reads 16.1 uW at fast_hot. The comparator for ten bits
+   accounts for 0.3 uW of the rise at tt. The clock generator with the switch gates it drives
+   takes 2.71 uW at tt and 8.77 uW at fast_hot (clockgen bench with the clock generator on a
+   supply of its own, a scratch copy). Its snap inverter (3u/1.5u) conducts from rail to rail
+   while its input, the delay node, falls slowly from the mirrored current: at 0.6u/0.3u the
+   same bench gave 0.79 uW and 1.91 uW, with the strobe 26 ns earlier. The power row (12 uW at
+   tt) is met, so the committed inverter stays until a whole sign-off has run on the smaller
+   one.
+
 Sample-and-hold and comparator
 ------------------------------
 
@@ -243,8 +254,10 @@ Strobe residue still over 0.1 LSB10 against a settled run
    350 ns, against 2.0013 without strobes, so part of the error is the ramp of the strobed run
    drifting from the settled one step by step. A strobe at 350 ns (the delay capacitor at 6.75
    um square) gave 0.01 LSB10 at low levels but 0.35 LSB10 at 0.63 V, and the strobe stays at
-   about 290 ns. The steps, settling and dump are now read on the run without strobes.
-   ``strobe_residue`` stands in ``signoff/pending``.
+   about 290 ns. The steps, settling and dump are now read on the run without strobes. In CI
+   8a2e9ea the row read 0.189 LSB10 at tt, 0.088 at slow_cold and 0.536 at fast_hot, where the
+   ramp sits a steady 120 uV low at the strobe in the 0.25 V range. ``strobe_residue`` stands
+   in ``signoff/pending``.
 
 Whole-converter runs cut off at 30 minutes
    A transfer run of about 500 clocks passed the default bench time-out. The converter benches

@@ -26,47 +26,55 @@ step of the 0.25 V range (one unit), and a 4-bit trim word moves CF alone.
 ## Results
 
 Figures on the drawn core: the converter benches simulate the integrator's extracted netlist
-with every other block from its schematic. "CI 4916dc1" is the clean-clone `.ci/run` of that
-commit with an empty HOME, the last one made; the figures were read from its run folders.
-Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C); the mismatch
-rows use 10 fixed seeds at tt. The INL and the model agreement come from the real-number model,
-with its parameters from block simulations that the same run made at the same corner. The
-datasheet, `doc/datasheet.rst`, gives the design, ports, timing, trim procedure, area, power
-and plots.
+with every other block from its schematic. "CI @CI@" is the clean-clone `.ci/run` of that
+commit with an empty HOME, the last one made; the figures were read from its sign-off report
+and run folders. Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V,
+85 C); the mismatch rows use 10 fixed seeds at tt. The INL and the model agreement come from
+the real-number model, with its parameters from block simulations that the same run made at
+the same corner. The rows below the line are the project's own, which prepare the two-step
+mode. The datasheet, `doc/datasheet.rst`, gives the design, ports, timing, trim procedure,
+area, power and plots.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Failed conversions, 10 inputs at tt | 0 | 0 | every input, codes exact | CI 4916dc1 | met |
-| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI 4916dc1 | met |
-| Offset after reference subtraction | -2 to 2 LSB | +0.050 LSB | fast_hot | CI 4916dc1 | met |
-| Offset, mismatch run | -2 to 2 LSB | +0.119 LSB | tt sample 5 | CI 4916dc1 | met |
-| Gain error at trim code 5 | -1.5 to 1.5 % FS | +0.180 % | tt, 0.25 V range | CI 4916dc1 | met |
-| Gain error before trim, code 8 | reported | +1.360 % and +1.314 % | tt, 0.25 and 0.5 V ranges | CI 4916dc1 | measured |
-| Trim code chosen by the trim bench | reported | 5 (committed) | tt | CI 4916dc1 | measured |
-| Step ratio of the two ranges | 1.98 to 2.02 | 2.0034 | fast_hot | CI 4916dc1 | met |
-| Step ratio, mismatch run | 1.98 to 2.02 | 1.9937 | tt sample 9 | CI 4916dc1 | met |
-| Step settling to 1 % | at most 500 ns | 431.9 ns | slow_cold | CI 4916dc1 | met |
-| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI 4916dc1 | met, SIGNOFF PASS |
-| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.2 deg | fast_hot | CI 4916dc1 | met |
-| Analog supply power, averaged over conversions | at most 12 uW | 7.34 uW | tt | CI 4916dc1 | met |
-| Comparator offset, decision time, kick on 1 pF | reported | -0.11 mV, 13.8 ns, 11.3 mV | tt, slow_cold, fast_hot | CI 4916dc1 | measured |
-| Comparator noise, estimate from .noise | reported | 171 to 195 uV rms | | CI 4916dc1 | measured; the architecture's budget is 60 uV |
-| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | 0.0011 LSB | fast_hot, 0.25 V range | CI 4916dc1 | met |
-| Mid-scale code, model against transistors | -2 to 2 LSB | 1 LSB | tt 0.5 V range, slow_cold, fast_hot | CI 4916dc1 | met |
-| Failed checks of the logic bench around the model | 0 | 0 | RTL | CI 4916dc1 | met |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus | CI 4916dc1 | met |
-| Route violations of the logic in OpenROAD | 0 | 0 | | CI 4916dc1 | met |
-| Worst setup and hold slack, 5 % derate | at least 0 ns | 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast | | CI 4916dc1 | met |
+| Failed conversions, 10 inputs at tt | 0 | 0 | every input | CI @CI@ | met |
+| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI @CI@ | met |
+| Offset after reference subtraction | -2 to 2 LSB | @offset@ | CI @CI@ | met |
+| Offset, mismatch run | -2 to 2 LSB | @offset_mismatch@ | CI @CI@ | met |
+| Gain error at trim code @trim@ | -1.5 to 1.5 % FS | @gain_error@ | CI @CI@ | met |
+| Gain error before trim, code 8 | reported | @untrimmed@ | tt, 0.25 and 0.5 V ranges | CI @CI@ | measured |
+| Trim code chosen by the trim bench | reported | @trim_chosen@ | tt | CI @CI@ | measured |
+| Step ratio of the two ranges | 1.98 to 2.02 | @step_ratio@ | CI @CI@ | met |
+| Step ratio, mismatch run | 1.98 to 2.02 | @step_ratio_mismatch@ | CI @CI@ | met |
+| Step settling to 1 % | at most 500 ns | @settling@ | CI @CI@ | met |
+| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | @ota_gain@ | `signoff run signoff/integrator.toml`, CI @CI@ | met, SIGNOFF PASS |
+| Integrator loop phase margin, ramp and reset | at least 60 deg | @phase_margin@ | CI @CI@ | met |
+| Analog supply power, averaged over conversions | at most 12 uW | @power@ | CI @CI@ | met |
+| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | @inl@ | CI @CI@ | met |
+| Mid-scale code, model against transistors | -2 to 2 LSB | @model_agreement@ | CI @CI@ | met |
+| Failed checks of the logic bench around the model | 0 | 0 | RTL | CI @CI@ | met |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus | CI @CI@ | met |
+| Route violations of the logic in OpenROAD | 0 | 0 | | CI @CI@ | met |
+| Worst setup and hold slack, 5 % derate | at least 0 ns | @slack@ | | CI @CI@ | met |
+| Comparator noise, estimate from .noise | reported | @comparator_noise@ | CI @CI@ | measured |
+| Strobe after the rising clock edge | 150 to 440 ns | @strobe_delay@ | CI @CI@ | met |
+| Gaps between phi1 and phi2 and their early copies | at least 0 ps | @phase_gap@ | CI @CI@ | met |
+| Ramp and vbase at the strobe against their settled phi1 values | at most 0.1 LSB10 | @strobe_residue@ | CI @CI@ | missed, pending |
+| Comparator noise for the two-step mode | at most 60 uV rms | @comparator_noise10@ | CI @CI@ | missed, pending |
+| Comparator power | at most 0.6 uW | @comparator_power@ | CI @CI@ | missed, pending |
+| Comparator residue on the held plates, a decision | at most 1 uV | @comparator_residue@ | CI @CI@ | missed, pending |
+| Comparator threshold in the converter | reported | @threshold@ | tt, slow_cold, fast_hot | CI @CI@ | measured |
 
 The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
 `signoff/integrator.toml`, and its planted layout fault (one via of the second Cs unit's top
 plate left out) is caught by LVS.
 
-Parts not yet built and the known misses outside the rows are listed, with their reasons, in
-`signoff/pending`. `signoff` is a tool that this project needs, and only its verdict SIGNOFF
-PASS is signed off. In CI 4916dc1 no row of the specification was pending, and both
-configurations ended SIGNOFF PASS; the items of `signoff/pending` are the project's own and
-stay open.
+Parts not yet built and the known misses are listed, with their reasons, in `signoff/pending`.
+`signoff` is a tool that this project needs, and only its verdict SIGNOFF PASS is signed off.
+In CI @CI@ every locked row of the specification was met and `signoff/integrator.toml` ended
+SIGNOFF PASS. `signoff/pesra.toml` ended SIGNOFF OPEN, because four of the project's own rows
+for the two-step mode miss and stand in `signoff/pending`: the strobe residue and the
+comparator's noise, power and residue. Three attempts at each are in `doc/failures.rst`.
 
 ## Getting started
 
@@ -197,13 +205,13 @@ benches of one corner share one set of these block runs (`build/blocks/`).
 ### Trim
 
 The `trim` bench runs one transfer in each range at the middle code 8 at the typical corner
-and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. On the
-drawn core with the 3.6 uA second stage it measured +1.36 % and +1.31 % at code 8 and chose 5
-(CI dae81f0, again in CI 8a6ef6b), which is committed in `spice/trim.spice`, and every other
-bench uses it unchanged; at code 5 the gain errors are -0.04 to +0.18 % (CI 8a6ef6b). On the
-schematic the errors were +0.38 % and the code 7: the wiring of the drawn core raises the step
-by about 1 %, mostly through 0.2 to 0.4 fF from each Cs unit's left plate to its right plate
-and to sum.
+and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. With the
+new comparator and clock generator it measured +1.456 % and +1.487 % at code 8 and chose 4
+(CI 8a2e9ea), which is committed in `spice/trim.spice`, and every other bench uses it
+unchanged; at code 4 the gain errors are @trim_gain@ (CI @CI@). The code before was 5, from
++1.360 % and +1.314 % with the earlier comparator and clock generator. On the schematic the
+errors were +0.38 % and the code 7: the wiring of the drawn core raises the step by about 1 %,
+mostly through 0.2 to 0.4 fF from each Cs unit's left plate to its right plate and to sum.
 
 ## Drawn core
 
@@ -240,121 +248,74 @@ The item stands in `signoff/pending`.
 ## Crossing corners and design runs
 
 Two make targets run what CI does not, and write their tables into `doc/`. `make crossings`
-runs each block's shortest bench where process, supply, temperature and passives go opposite
-ways (`doc/crossings.rst`), and `make design-runs` runs the settling after a full-scale
-conversion, the droop of a held plate at fast_hot, a reference above the window on
-transistors and the untrimmed gain over the mismatch run (`doc/design_runs.rst`). Both ran
-once on the schematic. Every row of the specification held there. Four budgets of the
-architecture did not: the droop at fast_hot (15.1 mV with the plate at 0.080 V against
-0.6 mV), vcm at ss, 85 C and 1.08 V (0.855 V against 0.85 V), the loop's unity-gain frequency
-at three crossings (2.38 to 2.46 MHz against 2.5 MHz, with settling met) and the comparator's
-power at ff with either passive corner (0.145 uW against 0.1 uW). They stand in
-`signoff/pending`.
+runs each block's shortest bench, and the whole converter on two inputs, where process, supply,
+temperature and passives go opposite ways (`doc/crossings.rst`), and `make design-runs` runs
+the settling after a full-scale conversion, the droop of a held plate at fast_hot, a reference
+above the window on transistors and the untrimmed gain over the mismatch run
+(`doc/design_runs.rst`). The last `make crossings` ran on 8a2e9ea, with the new clock generator
+and comparator: every row of the specification held, the converter converted both inputs at
+every crossing, and the strobe came 226 to 349 ns after the edge. The comparator missed its
+two-step budgets there as at the locked corners (60 to 79 uV, up to 0.753 uW, up to 2.70 uV a
+decision), as did the loop's unity-gain frequency at two hot crossings (2.49 and 2.44 MHz
+against 2.5 MHz, with settling met) and vcm at ss, 85 C and 1.08 V (0.855 V against 0.85 V).
+The design runs were made on the schematic before the core was drawn; the droop at fast_hot
+(15.1 mV with the plate at 0.080 V against 0.6 mV) is the one budget they missed. Each miss
+stands in `signoff/pending`.
 
 ## Simulation time and CI
 
 The control logic runs in ngspice through d_cosim, so every whole-converter run is one
-ngspice process on one core, with 123 MOS. ngspice sets trtol to 1 for the XSPICE devices;
-the sign-off configuration sets `xtrtol` to 4 and every converter bench runs at reltol 1e-5.
+ngspice process on one core, with 114 MOS. ngspice sets trtol to 1 for the XSPICE devices, and
+the sign-off configuration sets `xtrtol` to 4. Every converter bench runs on gear at reltol
+1e-5, the options that have finished every run of the sign-off so far.
 
-One clock of the whole converter, measured on the convert bench (inputs of 127 and 128 LSB in
-the 0.25 V range, 530 clocks, operating point and the Tcl measurement included) as CPU time
-of `signoff sim signoff/pesra.toml convert --corner CORNER --at fullscale=0.25 --at code=128`,
-on this 8-core machine with four other simulations sharing it:
-
-| Corner | Integrator | Method | xtrtol | reltol | CPU | A clock |
-|---|---|---|---|---|---|---|
-| tt | extracted | gear | 4 | 1e-5 | 1314 s | 2.48 s |
-| slow_cold | extracted | gear | 4 | 1e-5 | 1318 s | 2.49 s |
-| fast_hot | extracted | gear | 4 | 1e-5 | 1279 s | 2.41 s |
-| tt | schematic | gear | 4 | 1e-5 | 1155 s | 2.18 s |
-| slow_cold | schematic | gear | 4 | 1e-5 | 1191 s | 2.25 s |
-| fast_hot | schematic | gear | 4 | 1e-5 | 1171 s | 2.21 s |
-| tt | schematic | trap | 4 | 1e-5 | 909 s | 1.72 s |
-| slow_cold | schematic | trap | 4 | 1e-5 | 952 s | 1.80 s |
-| fast_hot | schematic | trap | 4 | 1e-5 | 931 s | 1.76 s |
-
-The extracted rows ran at trim code 7 with the 2.4 uA second stage, before the drawn core set the code; the code
-does not change the number of clocks. In the first 57 us of a tt run ngspice took 46,022
-accepted and 17,480 rejected time points, about 800 a clock, and spent 133 of its 143 s
-evaluating the devices. Most of the points fall within a few nanoseconds of the clock edges,
-the phase edges and the strobe, where each transistor edge of the clockgen and the comparator
-forces steps of picoseconds. At xtrtol 1 an earlier tt run gave the same codes and fractional
-codes within 0.0007 LSB of a run at 4. At xtrtol 10 a clock cost about 1.8 s, but the
-converter stopped with "timestep too small" as a strobe ended, at tt and at slow_cold
-(`doc/failures.rst`). The trapezoidal method gave the same codes as gear at every corner, with
-fractional codes within 0.004 LSB, in 20 % less time.
-
-Most of those points come from a tolerance floor. At reltol 1e-5 the default chgtol of 1e-14
-sets the truncation tolerance on every node that holds less than 10 fC, which is nearly every
-node of the clock generator and the comparator. Two whole convert runs at tt, each beside its
-gear twin on the shared machine (ngspice user time, `build/h3/full` on 117288a):
-
-| Inputs | Clocks | gear | trap | chgtol 3e-14 on gear |
-|---|---|---|---|---|
-| 250 and 5 LSB, 0.5 V range | 428 | 955 s, 2.23 s a clock | 742 s, 1.73 s a clock | 753 s, 1.76 s a clock |
-| 127 and 128 LSB, 0.25 V range | 530 | 1163 s, 2.19 s a clock | 910 s, 1.72 s a clock | 909 s, 1.72 s a clock |
-
-Every one of them gave the same codes, with fractional codes within 0.0027 LSB of gear's, and
-trap also passed a convert run at slow_cold and fast_hot, a transfer at fast_hot and the
-offset bench with its mismatch samples at slow_cold. In the sign-off of 8571ef4, though, five
-of its 37 whole-converter runs on trap stopped with "timestep too small" (offset at fast_hot,
-transfer at tt in the 0.25 V range and three convert runs), so the converter benches stay on
-gear. chgtol 1e-13, and trap with any chgtol above its default, stopped the converter in the
-same way as a strobe ended (`doc/failures.rst`). The architecture's budget is 450 points and
-1.2 s a clock, so this is still a miss (`cpu_per_clock` in `signoff/pending`).
-
-The convert bench now prints its own count of accepted time points and its CPU time (user and
-system) a clock. With inputs of 127 and 128 LSB in the 0.25 V range (`signoff sim
-signoff/pesra.toml convert --corner CORNER --samples 0 --at fullscale=0.25 --at code=128`, 530
-clocks) on this machine, shared with other simulations:
+The convert bench prints its own count of accepted time points and its CPU time (user and
+system) a clock. With inputs of 127 and 128 LSB in the 0.25 V range, 530 clocks (`signoff sim
+signoff/pesra.toml convert --corner CORNER --samples 0 --at fullscale=0.25 --at code=128`), on
+this 8-core machine shared with other simulations:
 
 | Design | Corner | Points a clock | CPU a clock | Failures |
 |---|---|---|---|---|
-| 35bc4e4, strobe through two buffers | tt | 529 | 1.51 s | 0 |
+| 35bc4e4, strobe through two buffers, earlier comparator | tt | 529 | 1.51 s | 0 |
 | 35bc4e4 | slow_cold | 540 | 1.57 s | 0 |
 | 35bc4e4 | fast_hot | 513 | 1.36 s | 0 |
-| 5366af7, strobe straight from the snap inverter | tt | 485 | 1.27 s | 0 |
+| 5366af7, strobe straight from the snap inverter, earlier comparator | tt | 485 | 1.27 s | 0 |
 | 5366af7 | slow_cold | 505 | 1.42 s | 0 |
 | 5366af7 | fast_hot | 463 | 1.19 s | 0 |
-| 5366af7 with chgtol 3e-14 on the converter decks | tt | 361 | 1.03 s | 0 |
-| 5366af7 with chgtol 3e-14 | slow_cold | 374 | 1.16 s | 0 |
-| 5366af7 with chgtol 3e-14 | fast_hot | 345 | 0.96 s | 0 |
+| 418d458, the comparator for ten bits (signed-off circuit) | tt | 540 | 1.40 s | 0 |
+| 418d458 | slow_cold | 556 | 1.58 s | 0 |
+| 418d458 | fast_hot | 529 | 1.47 s | 0 |
 
-On 35bc4e4 a ramp clock took about 565 points: 150 within 10 ns of the rising edge, 190 within
-10 ns of the falling edge, 150 around the strobe and the rest in the quiet part, where the 20
-ns print step caps the step. The strobe's delay node falls at about 2 mV/ns, and the snap
-inverter's output crept through its high-gain region for some 20 ns before the buffer pair and
-the minimum feedback device turned it over. The snap inverter now drives clkc itself, and a
-0.3u/4u feedback device, whose long channel gives it a low threshold, starts to pull the delay
-node down while clkc is still near 0.3 V, so the trip regenerates at once and four devices are
-gone. The strobe now comes 257 to 311 ns after the edge (fast_hot to slow_cold) against 288 to
-316 ns before. The codes stayed the same, the fractional codes at fast_hot moved by -0.27 LSB,
-and the ramp bench's strobe_residue at fast_hot went from 1.09 to 1.12 LSB10, a row that the
-design already missed there (it reads 0.58 LSB10 at slow_cold). In a scratch copy of the deck
-an ideal comparator saved about 50 points a clock and ideal phases about 35, and the rest of
-each edge is the integrator's answer to its switches. The tries that cost more points are in
-`doc/failures.rst`.
+The architecture's budget is 450 points and 1.2 s a clock at every corner, so the design
+misses it at tt and slow_cold (`cpu_per_clock` in `signoff/pending`). The clock generator was
+three quarters of the cost: its starved, long-channel strobe chain crept through the high-gain
+region of its inverters for tens of nanoseconds at every strobe. The strobe now comes from one
+mirrored-current delay into a snap inverter that drives clkc itself, with a 0.3u/4u feedback
+device whose low threshold makes the trip regenerate at once, and the phase chains are shorter
+(33 MOS, from 46). The remaining points sit at the clock and phase edges, where the integrator
+answers its switches, and at the comparator's decision: in a scratch copy of the deck an ideal
+comparator saved about 50 points a clock and ideal phases about 35. The comparator for ten bits
+integrates on 240 fF a side and adds about 55 points a clock over the earlier one.
 
-chgtol 3e-14 gave the same codes, with fractional codes within 0.01 LSB, and met the budget of
-450 points and 1.2 s a clock at every corner, but it is not committed: those three runs and two
-in the 0.5 V range (inputs of 250 and 5 LSB, 354 points and 0.96 s a clock at tt, 370 and 1.12
-s at slow_cold) are all it has passed, and trap passed seven runs before it stopped five of the
-sign-off's 37. It goes in once a whole sign-off has run on it.
+chgtol 3e-14 on the converter decks gave the same codes, with fractional codes within
+0.01 LSB, and 345 to 374 points and 0.96 to 1.16 s a clock over the three corners with the
+earlier comparator. It is not committed, because it has passed only five convert runs, and trap
+passed seven runs before it stopped five of the sign-off's 37 (`doc/failures.rst`).
 
-A clean clone's `.ci/run` with an empty HOME took 96.4 minutes (5784 s) on this 8-core
-machine on 8a6ef6b, with nothing else running, and ended "105 passed, 0 failed"; its pesra
-sign-off's spec took 5517 s. The whole-converter runs set the time: thirteen offset runs of
-about 240 clocks (540 to 740 s each), six transfer runs and the trim bench's two of about 500
-clocks (1480 to 1850 s), and ten convert runs of 430 to 530 clocks (1090 to 1440 s), all
-slowed by sharing the machine's eight cores. The sign-off starts the convert runs last, 50
-minutes in, and ten of them on eight cores finish in two waves, so the last 20 minutes use
-two cores. The model bench adds six runs of the ota, ramp and comparator decks (about 4
-minutes each, mostly the ramp deck), and the agreement bench six more of those beside a
-mid-scale conversion of 214 to 267 clocks. On 8571ef4, with these benches and the converter
-on trap, `.ci/run` took 69.5 minutes with its pesra spec at 3701 s, and failed on the five
-runs that trap stopped. On 4916dc1, back on gear, it took 89.8 minutes (5387 s) with nothing
-else running, its pesra spec 4935 s and its three planted faults 437 s, and ended "128 passed,
-0 failed". CI thus misses its 30-minute aim and stays inside its 120-minute limit on 8 cores;
-on fewer cores it would not. The crossings and design
-runs are make targets outside CI (see above).
+Most of CI's CPU goes into about 13,200 simulated clocks of the whole converter (convert,
+offset, transfer, agreement and trim), and the ramp bench over the full swing adds two runs of
+292 clocks at each corner for its strobe row and two for the model's block runs, which the
+model and agreement benches of a corner share. A clean clone's `.ci/run` with an empty HOME
+(`/usr/bin/time bash .ci/run`) gave:
+
+| Commit | CPU (user and system) | Wall on 8 cores | Result |
+|---|---|---|---|
+| 8a2e9ea, trim code 5 | 26,712 s (7.42 h) | 70.2 min, with `make crossings` running at nice 19 beside it | 156 passed, 0 failed |
+@@CI2@@
+
+CI thus stays inside its 120 minutes on 8 cores but misses its 30-minute aim, and its CPU is
+more than the 3.5 hours that would let it finish within 120 minutes on a 2-core machine. The
+sign-off starts the ramp runs over the full swing last, so the last quarter of an hour runs on
+one or two cores. The lever left is the simulator's work a clock (`cpu_per_clock` in
+`signoff/pending`); no input, sample or corner leaves CI.
+
