@@ -31,8 +31,8 @@ commit with an empty HOME, the last one made; the figures were read from its sig
 and run folders. Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V,
 85 C); the mismatch rows use 10 fixed seeds at tt. The INL and the model agreement come from
 the real-number model, with its parameters from block simulations that the same run made at
-the same corner. The rows below the line are the project's own, which prepare the two-step
-mode. The datasheet, `doc/datasheet.rst`, gives the design, ports, timing, trim procedure,
+the same corner. The rows from the strobe down are the project's own, which prepare the
+two-step mode. The datasheet, `doc/datasheet.rst`, gives the design, ports, timing, trim procedure,
 area, power and plots.
 
 | Row | Limit | Worst | Where | Run | Status |
@@ -282,18 +282,18 @@ this 8-core machine shared with other simulations:
 | 5366af7, strobe straight from the snap inverter, earlier comparator | tt | 485 | 1.27 s | 0 |
 | 5366af7 | slow_cold | 505 | 1.42 s | 0 |
 | 5366af7 | fast_hot | 463 | 1.19 s | 0 |
-| 418d458, the comparator for ten bits (signed-off circuit) | tt | 540 | 1.40 s | 0 |
+| 418d458, the comparator for ten bits, as in CI | tt | 540 | 1.40 s | 0 |
 | 418d458 | slow_cold | 556 | 1.58 s | 0 |
 | 418d458 | fast_hot | 529 | 1.47 s | 0 |
 
 The architecture's budget is 450 points and 1.2 s a clock at every corner, so the design
-misses it at tt and slow_cold (`cpu_per_clock` in `signoff/pending`). The clock generator was
-three quarters of the cost: its starved, long-channel strobe chain crept through the high-gain
-region of its inverters for tens of nanoseconds at every strobe. The strobe now comes from one
+misses it at every corner (`cpu_per_clock` in `signoff/pending`). The clock generator used to
+be three quarters of the cost, because its starved, long-channel strobe chain crept through the
+high-gain region of its inverters for tens of nanoseconds at every strobe. The strobe now comes from one
 mirrored-current delay into a snap inverter that drives clkc itself, with a 0.3u/4u feedback
 device whose low threshold makes the trip regenerate at once, and the phase chains are shorter
 (33 MOS, from 46). The remaining points sit at the clock and phase edges, where the integrator
-answers its switches, and at the comparator's decision: in a scratch copy of the deck an ideal
+answers its switches, and at the comparator's decision. In a scratch copy of the deck an ideal
 comparator saved about 50 points a clock and ideal phases about 35. The comparator for ten bits
 integrates on 240 fF a side and adds about 55 points a clock over the earlier one.
 
@@ -317,5 +317,5 @@ CI thus stays inside its 120 minutes on 8 cores but misses its 30-minute aim, an
 more than the 3.5 hours that would let it finish within 120 minutes on a 2-core machine. The
 sign-off starts the ramp runs over the full swing last, so the last quarter of an hour runs on
 one or two cores. The lever left is the simulator's work a clock (`cpu_per_clock` in
-`signoff/pending`); no input, sample or corner leaves CI.
+`signoff/pending`), and no input, sample or corner leaves CI.
 
