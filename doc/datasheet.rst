@@ -178,120 +178,131 @@ worst over the corners and both ranges unless the row says otherwise.
      - Where
      - Source
      - Run
-   * - Offset after reference subtraction, 0.5 V range
+   * - Offset after reference subtraction
      - ±2 LSB
-     - +0.050 LSB
-     - fast_hot
+     - @offset@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Offset, mismatch run
      - ±2 LSB
-     - +0.119 LSB
-     - tt sample 5
+     - @offset_mismatch@
      - extracted
-     - CI 4916dc1
-   * - Gain error at trim code 5
+     - CI @CI@
+   * - Gain error at trim code @trim@
      - ±1.5 % FS
-     - +0.180 %
-     - tt, 0.25 V
+     - @gain_error@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Gain error before trim (code 8)
      - reported
-     - +1.360 %, +1.314 %
-     - tt, 0.25 and 0.5 V
+     - @untrimmed@ | tt, 0.25 and 0.5 V
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Step ratio of the two ranges
      - 1.98 to 2.02
-     - 2.0034
-     - fast_hot
+     - @step_ratio@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Step ratio, mismatch run
      - 1.98 to 2.02
-     - 1.9937
-     - tt sample 9
+     - @step_ratio_mismatch@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - INL, endpoint line, 256 codes
      - ±1 LSB (stretch ±0.5)
-     - 0.0011 LSB
-     - fast_hot, 0.25 V
+     - @inl@
      - model
-     - CI 4916dc1
+     - CI @CI@
    * - Model against transistors, mid-scale code
      - ±2 LSB
-     - 1 LSB
-     - tt 0.5 V, slow_cold, fast_hot
+     - @model_agreement@
      - model and extracted
-     - CI 4916dc1
+     - CI @CI@
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB
-     - 71.6 dB
-     - fast_hot, 0.2 V
+     - @ota_gain@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Integrator loop phase margin
      - at least 60 deg
-     - 64.2 deg
-     - fast_hot
+     - @phase_margin@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Step settling to 1 %
      - at most 500 ns
-     - 431.9 ns
-     - slow_cold
+     - @settling@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Analog supply power
      - at most 12 uW
-     - 7.34 uW
-     - tt, 1 MHz
+     - @power@
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Failed conversions, 10 inputs
      - 0
-     - 0
-     - tt
+     - 0 | tt
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Failed conversions at 1/8 and 7/8 of scale
      - 0
-     - 0
-     - every corner
+     - 0 | every corner
      - extracted
-     - CI 4916dc1
+     - CI @CI@
    * - Comparator noise, an estimate from .noise
      - reported
-     - 171 to 195 uV rms
-     - over the corners
+     - @comparator_noise@
      - schematic
-     - CI 4916dc1
+     - CI @CI@
+   * - Strobe after the rising clock edge
+     - 150 to 440 ns
+     - @strobe_delay@
+     - schematic
+     - CI @CI@
+   * - Ramp and vbase at the strobe against their settled values (two-step preparation)
+     - at most 0.1 LSB10, missed
+     - @strobe_residue@
+     - extracted
+     - CI @CI@
+   * - Comparator noise for the two-step mode
+     - at most 60 uV rms, missed
+     - @comparator_noise10@
+     - schematic
+     - CI @CI@
+   * - Comparator power
+     - at most 0.6 uW, missed
+     - @comparator_power@
+     - schematic
+     - CI @CI@
+   * - Comparator residue on the held plates, a decision
+     - at most 1 uV, missed
+     - @comparator_residue@
+     - schematic
+     - CI @CI@
+   * - Comparator threshold in the converter
+     - reported
+     - @threshold@ | tt, slow_cold, fast_hot
+     - extracted
+     - CI @CI@
    * - Logic bench failures
      - 0
-     - 0
-     - RTL
+     - 0 | RTL
      - model
-     - CI 4916dc1
+     - CI @CI@
    * - Outputs unknown after reset
      - 0
-     - 0
-     - RTL
+     - 0 | RTL
      - Icarus
-     - CI 4916dc1
+     - CI @CI@
    * - Route violations of the logic
      - 0
-     - 0
-     - OpenROAD
+     - 0 | OpenROAD
      - layout
-     - CI 4916dc1
+     - CI @CI@
    * - Worst setup and hold slack, 5 % derate
      - at least 0 ns
-     - 199.19 and 0.251 ns (slow), 199.55 and 0.107 ns (fast)
-     - OpenROAD
+     - @slack@ | OpenROAD
      - layout
-     - CI 4916dc1
+     - CI @CI@
 
 The mid-scale input of the agreement bench lies 128.5 LSB above vrefs at 0.25 V. The model
 reads @agree_low@ LSB from the transistors at tt and slow_cold, and @agree_fh@ LSB above them at

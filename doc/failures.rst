@@ -255,9 +255,13 @@ Strobe residue still over 0.1 LSB10 against a settled run
    drifting from the settled one step by step. A strobe at 350 ns (the delay capacitor at 6.75
    um square) gave 0.01 LSB10 at low levels but 0.35 LSB10 at 0.63 V, and the strobe stays at
    about 290 ns. The steps, settling and dump are now read on the run without strobes. In CI
-   8a2e9ea the row read 0.189 LSB10 at tt, 0.088 at slow_cold and 0.536 at fast_hot, where the
-   ramp sits a steady 120 uV low at the strobe in the 0.25 V range. ``strobe_residue`` stands
-   in ``signoff/pending``.
+   8a2e9ea the row read 0.189 LSB10 at tt, 0.088 at slow_cold and 0.536 at fast_hot. A scratch
+   run at fast_hot that also read the run without strobes at the strobe's time showed that run
+   within 25 uV (0.1 LSB10) of its end of phi1, and the strobed run a steady 150 uV below it at
+   the same time, in both ranges and at every level. The cause is not found. The run without
+   strobes holds comp_en low, which also stops the clock generator's delay node and its snap
+   inverter, and that mirror shares ibias with the OTA's bias, so a reference run that idles only
+   the comparator is the next step. ``strobe_residue`` stands in ``signoff/pending``.
 
 Whole-converter runs cut off at 30 minutes
    A transfer run of about 500 clocks passed the default bench time-out. The converter benches
