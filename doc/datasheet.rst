@@ -164,7 +164,7 @@ The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, worst-case passi
 fast_hot (ff, 1.32 V, 85 C, best-case passives). Mismatch rows take 10 fixed seeds at tt.
 "Extracted" means the whole converter on transistors with the drawn integrator core taken from
 its extraction and the other blocks from their schematics. "Model" means the real-number model
-with its parameters from block simulations at the same corner. "CI @CI@" is the clean-clone
+with its parameters from block simulations at the same corner. "CI 8a2e9ea" is the clean-clone
 ``.ci/run`` of that commit, from whose run folders the figures were read. Each figure is the
 worst over the corners and both ranges unless the row says otherwise.
 
@@ -180,137 +180,162 @@ worst over the corners and both ranges unless the row says otherwise.
      - Run
    * - Offset after reference subtraction
      - ±2 LSB
-     - @offset@
+     - +0.063 LSB
+     - fast_hot
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Offset, mismatch run
      - ±2 LSB
-     - @offset_mismatch@
+     - +0.099 LSB
+     - tt sample 5
      - extracted
-     - CI @CI@
-   * - Gain error at trim code @trim@
+     - CI 8a2e9ea
+   * - Gain error at trim code 5
      - ±1.5 % FS
-     - @gain_error@
+     - -0.468 %
+     - fast_hot, 0.5 V range
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Gain error before trim (code 8)
      - reported
-     - @untrimmed@ | tt, 0.25 and 0.5 V
+     - +1.456 % and +1.487 %
+     - tt, 0.25 and 0.5 V
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Step ratio of the two ranges
      - 1.98 to 2.02
-     - @step_ratio@
+     - 2.0036
+     - fast_hot
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Step ratio, mismatch run
      - 1.98 to 2.02
-     - @step_ratio_mismatch@
+     - 1.9955
+     - tt sample 8
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - INL, endpoint line, 256 codes
      - ±1 LSB (stretch ±0.5)
-     - @inl@
+     - 0.0135 LSB
+     - fast_hot, 0.5 V range
      - model
-     - CI @CI@
+     - CI 8a2e9ea
    * - Model against transistors, mid-scale code
      - ±2 LSB
-     - @model_agreement@
+     - 1 LSB
+     - tt, 0.5 V range
      - model and extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - OTA DC gain, output 0.2 to 0.8 V
      - at least 50 dB
-     - @ota_gain@
+     - 71.6 dB
+     - fast_hot
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Integrator loop phase margin
      - at least 60 deg
-     - @phase_margin@
+     - 64.2 deg
+     - fast_hot
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Step settling to 1 %
      - at most 500 ns
-     - @settling@
+     - 432.5 ns
+     - fast_hot
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Analog supply power
      - at most 12 uW
-     - @power@
+     - 9.59 uW
+     - tt, 0.25 V range
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Failed conversions, 10 inputs
      - 0
-     - 0 | tt
+     - 0
+     - tt
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Failed conversions at 1/8 and 7/8 of scale
      - 0
-     - 0 | every corner
+     - 0
+     - every corner
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Comparator noise, an estimate from .noise
      - reported
-     - @comparator_noise@
+     - 56.6 to 68.4 uV rms
+     - tt, slow_cold, fast_hot
      - schematic
-     - CI @CI@
+     - CI 8a2e9ea
    * - Strobe after the rising clock edge
      - 150 to 440 ns
-     - @strobe_delay@
+     - 257 ns
+     - fast_hot
      - schematic
-     - CI @CI@
+     - CI 8a2e9ea
    * - Ramp and vbase at the strobe against their settled values (two-step preparation)
      - at most 0.1 LSB10, missed
-     - @strobe_residue@
+     - 0.536 LSB10
+     - fast_hot
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Comparator noise for the two-step mode
      - at most 60 uV rms, missed
-     - @comparator_noise10@
+     - 68.4 uV rms
+     - fast_hot
      - schematic
-     - CI @CI@
+     - CI 8a2e9ea
    * - Comparator power
      - at most 0.6 uW, missed
-     - @comparator_power@
+     - 0.633 uW
+     - fast_hot
      - schematic
-     - CI @CI@
+     - CI 8a2e9ea
    * - Comparator residue on the held plates, a decision
      - at most 1 uV, missed
-     - @comparator_residue@
+     - 3.65 uV
+     - fast_hot
      - schematic
-     - CI @CI@
+     - CI 8a2e9ea
    * - Comparator threshold in the converter
      - reported
-     - @threshold@ | tt, slow_cold, fast_hot
+     - 3.65, 3.65 and 3.77 mV
+     - tt, slow_cold, fast_hot
      - extracted
-     - CI @CI@
+     - CI 8a2e9ea
    * - Logic bench failures
      - 0
-     - 0 | RTL
+     - 0
+     - RTL
      - model
-     - CI @CI@
+     - CI 8a2e9ea
    * - Outputs unknown after reset
      - 0
-     - 0 | RTL
+     - 0
+     - RTL
      - Icarus
-     - CI @CI@
+     - CI 8a2e9ea
    * - Route violations of the logic
      - 0
-     - 0 | OpenROAD
+     - 0
+     - OpenROAD
      - layout
-     - CI @CI@
+     - CI 8a2e9ea
    * - Worst setup and hold slack, 5 % derate
      - at least 0 ns
-     - @slack@ | OpenROAD
+     - 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast
+     - OpenROAD
      - layout
-     - CI @CI@
+     - CI 8a2e9ea
 
 The mid-scale input of the agreement bench lies 128.5 LSB above vrefs at 0.25 V. The model
-reads @agree_low@ LSB from the transistors at tt and slow_cold, and @agree_fh@ LSB above them at
+reads -0.02 to +0.17 LSB from the transistors at tt and slow_cold, and 0.90 to 1.14 LSB above them at
 fast_hot, where the held top plate droops through the off top-plate switches and the comparator's
 gates. The model carries no droop. It takes each range's step as the mean of the first 64 steps
 of the ramp bench, so it also misses any change of the step higher up the ramp.
 
-The model's INL stays within @inl_max@ LSB. Its nonlinear terms are the OTA's finite gain,
+The model's INL stays within 0.0135 LSB. Its nonlinear terms are the OTA's finite gain,
 which stays above 68 dB from 0.18 to 0.85 V at every corner, and the ramp's error at each
 strobe against its level, which the ramp bench measures over the full swing. INL on transistors
 over all 256 codes is not simulated: a whole-converter run costs 1.4 to 1.6 s of CPU a clock.
@@ -333,11 +358,14 @@ is an integer, one conversion pair resolves the span to one count, about 0.52 % 
 For a finer result, repeat the pair with the inputs moved by a fraction of an LSB and average
 the spans. Eight pairs stepped by 1/8 LSB resolve it to about 0.07 %.
 
-Worked example, from the trim bench at tt with the drawn integrator core (CI 8a2e9ea). At
-code 8 the 0.25 V range gave a span of 194.79 LSB from its fractional codes, an error of
-+1.456 %, and the 0.5 V range +1.487 %. Their mean is +1.471 %, which is 3.77 codes, so the
-bench chose 8 - 4 = 4. That code is committed in ``spice/trim.spice``, and at code 4 the gain
-errors are @trim_gain@ over every corner and both ranges (CI @CI@).
+Worked example, from the trim bench at tt with the drawn integrator core and the earlier
+comparator and clock generator (CI 8a6ef6b). At code 8 the 0.25 V range gave a span of
+194.61 LSB from its fractional codes, an error of +1.360 %, and the 0.5 V range +1.314 %.
+Their mean is +1.337 %, which is 3.42 codes, so the bench chose 8 - 3 = 5. That code is
+committed in ``spice/trim.spice``, and with the present design the gain errors at code 5 are
+-0.47 to +0.30 % over every corner and both ranges (CI 8a2e9ea). The present design measures +1.456 %
+and +1.487 % at code 8, which asks for code 4. Code 4 is not committed yet, because two
+converter runs stopped the simulator at a clock edge with it (``doc/failures.rst``).
 
 Area
 ----
@@ -380,8 +408,8 @@ that the OpenROAD flow placed and routed.
 Power
 -----
 
-At tt, 1.2 V and 1 MHz the analog supply takes @power_tt@ averaged over conversions (transfer
-bench, CI @CI@), against 12 uW. The OTA and the bias alone take 6.67 uW at their operating
+At tt, 1.2 V and 1 MHz the analog supply takes 9.59 uW averaged over conversions (transfer
+bench, CI 8a2e9ea), against 12 uW. The OTA and the bias alone take 6.67 uW at their operating
 point (ota bench at tt, ``bias_ota_uw``). The comparator takes 0.44 uW at tt and 0.63 uW at
 fast_hot, strobed once a clock (comparator bench), because its integration capacitors are sized
 for the noise of the two-step mode. The clock generator with the switch gates that it drives
@@ -389,7 +417,7 @@ takes 2.71 uW at tt (clockgen bench with the clock generator on a supply of its 
 run). Most of that is current through the strobe's snap inverter, whose input falls slowly
 from the mirrored-current delay for about 290 ns of every clock: with that inverter at a fifth
 of its width the same bench gave 0.79 uW (``doc/failures.rst``). At fast_hot
-the whole analog supply takes @power_fh@ (transfer bench, not a row of the specification). The
+the whole analog supply takes 16.1 uW (transfer bench, not a row of the specification). The
 control logic's supply is not simulated, since it runs in ngspice as a Verilator model.
 
 .. list-table::
@@ -409,7 +437,7 @@ control logic's supply is not simulated, since it runs in ngspice as a Verilator
      - 2.71
      - clockgen bench, tt, on a supply of its own
    * - whole analog
-     - @power_tt_short@
+     - 9.59
      - transfer bench, tt
 
 Plots

@@ -298,6 +298,16 @@ Self-timed comparator stopped the converter
    whole converter with "timestep too small" at 24 us at reltol 1e-4, while the same deck ran
    with a plain StrongARM in its place. The revision with a delayed lock ran through.
 
+Trim code 4 stopped two converter runs
+   On the new comparator and clock generator the trim bench chose code 4 (+1.456 % and +1.487 %
+   at code 8), and CI c4356f0 ran on it. Two of its whole-converter runs at tt stopped with
+   "timestep too small" and trouble with node vref, 0.8 ns after a rising clock edge: the offset
+   bench's mismatch sample 5 at 58.0008 us and the convert bench at code 64 in the 0.25 V range
+   at 43.0008 us. Every other run passed, with gain errors of -0.85 to -0.10 % at code 4. The
+   same circuit at code 5 ran every run of CI 8a2e9ea. The stop is the one seen before at the
+   phi1 edge, where Cs dumps its charge into vref, and a trim code only moves where it falls.
+   The cause is not found, so code 5 stays committed (``trim_choice`` in ``signoff/pending``).
+
 Integrator core
 ---------------
 

@@ -26,7 +26,7 @@ step of the 0.25 V range (one unit), and a 4-bit trim word moves CF alone.
 ## Results
 
 Figures on the drawn core: the converter benches simulate the integrator's extracted netlist
-with every other block from its schematic. "CI @CI@" is the clean-clone `.ci/run` of that
+with every other block from its schematic. "CI 8a2e9ea" is the clean-clone `.ci/run` of that
 commit with an empty HOME, the last one made; the figures were read from its sign-off report
 and run folders. Corners are tt, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V,
 85 C); the mismatch rows use 10 fixed seeds at tt. The INL and the model agreement come from
@@ -37,33 +37,33 @@ area, power and plots.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| Failed conversions, 10 inputs at tt | 0 | 0 | every input | CI @CI@ | met |
-| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI @CI@ | met |
-| Offset after reference subtraction | -2 to 2 LSB | @offset@ | CI @CI@ | met |
-| Offset, mismatch run | -2 to 2 LSB | @offset_mismatch@ | CI @CI@ | met |
-| Gain error at trim code @trim@ | -1.5 to 1.5 % FS | @gain_error@ | CI @CI@ | met |
-| Gain error before trim, code 8 | reported | @untrimmed@ | tt, 0.25 and 0.5 V ranges | CI @CI@ | measured |
-| Trim code chosen by the trim bench | reported | @trim_chosen@ | tt | CI @CI@ | measured |
-| Step ratio of the two ranges | 1.98 to 2.02 | @step_ratio@ | CI @CI@ | met |
-| Step ratio, mismatch run | 1.98 to 2.02 | @step_ratio_mismatch@ | CI @CI@ | met |
-| Step settling to 1 % | at most 500 ns | @settling@ | CI @CI@ | met |
-| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | @ota_gain@ | `signoff run signoff/integrator.toml`, CI @CI@ | met, SIGNOFF PASS |
-| Integrator loop phase margin, ramp and reset | at least 60 deg | @phase_margin@ | CI @CI@ | met |
-| Analog supply power, averaged over conversions | at most 12 uW | @power@ | CI @CI@ | met |
-| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | @inl@ | CI @CI@ | met |
-| Mid-scale code, model against transistors | -2 to 2 LSB | @model_agreement@ | CI @CI@ | met |
-| Failed checks of the logic bench around the model | 0 | 0 | RTL | CI @CI@ | met |
-| Outputs unknown after reset | 0 | 0 | RTL in Icarus | CI @CI@ | met |
-| Route violations of the logic in OpenROAD | 0 | 0 | | CI @CI@ | met |
-| Worst setup and hold slack, 5 % derate | at least 0 ns | @slack@ | | CI @CI@ | met |
-| Comparator noise, estimate from .noise | reported | @comparator_noise@ | CI @CI@ | measured |
-| Strobe after the rising clock edge | 150 to 440 ns | @strobe_delay@ | CI @CI@ | met |
-| Gaps between phi1 and phi2 and their early copies | at least 0 ps | @phase_gap@ | CI @CI@ | met |
-| Ramp and vbase at the strobe against their settled phi1 values | at most 0.1 LSB10 | @strobe_residue@ | CI @CI@ | missed, pending |
-| Comparator noise for the two-step mode | at most 60 uV rms | @comparator_noise10@ | CI @CI@ | missed, pending |
-| Comparator power | at most 0.6 uW | @comparator_power@ | CI @CI@ | missed, pending |
-| Comparator residue on the held plates, a decision | at most 1 uV | @comparator_residue@ | CI @CI@ | missed, pending |
-| Comparator threshold in the converter | reported | @threshold@ | tt, slow_cold, fast_hot | CI @CI@ | measured |
+| Failed conversions, 10 inputs at tt | 0 | 0 | every input | CI 8a2e9ea | met |
+| Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI 8a2e9ea | met |
+| Offset after reference subtraction | -2 to 2 LSB | +0.063 LSB | fast_hot | CI 8a2e9ea | met |
+| Offset, mismatch run | -2 to 2 LSB | +0.099 LSB | tt sample 5 | CI 8a2e9ea | met |
+| Gain error at trim code 5 | -1.5 to 1.5 % FS | -0.468 % | fast_hot, 0.5 V range | CI 8a2e9ea | met |
+| Gain error before trim, code 8 | reported | +1.456 % and +1.487 % | tt, 0.25 and 0.5 V ranges | CI 8a2e9ea | measured |
+| Trim code chosen by the trim bench | reported | 4 | tt | CI 8a2e9ea | measured |
+| Step ratio of the two ranges | 1.98 to 2.02 | 2.0036 | fast_hot | CI 8a2e9ea | met |
+| Step ratio, mismatch run | 1.98 to 2.02 | 1.9955 | tt sample 8 | CI 8a2e9ea | met |
+| Step settling to 1 % | at most 500 ns | 432.5 ns | fast_hot | CI 8a2e9ea | met |
+| OTA DC gain on the extracted core, output 0.2 to 0.8 V | at least 50 dB | 71.6 dB | fast_hot | `signoff run signoff/integrator.toml`, CI 8a2e9ea | met, SIGNOFF PASS |
+| Integrator loop phase margin, ramp and reset | at least 60 deg | 64.2 deg | fast_hot | CI 8a2e9ea | met |
+| Analog supply power, averaged over conversions | at most 12 uW | 9.59 uW | tt, 0.25 V range | CI 8a2e9ea | met |
+| INL over 256 codes, endpoint line, on the model | -1 to 1 LSB (stretch 0.5) | 0.0135 LSB | fast_hot, 0.5 V range | CI 8a2e9ea | met |
+| Mid-scale code, model against transistors | -2 to 2 LSB | 1 LSB | tt, 0.5 V range | CI 8a2e9ea | met |
+| Failed checks of the logic bench around the model | 0 | 0 | RTL | CI 8a2e9ea | met |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus | CI 8a2e9ea | met |
+| Route violations of the logic in OpenROAD | 0 | 0 | | CI 8a2e9ea | met |
+| Worst setup and hold slack, 5 % derate | at least 0 ns | 199.19 and 0.251 ns slow, 199.55 and 0.107 ns fast | | CI 8a2e9ea | met |
+| Comparator noise, estimate from .noise | reported | 56.6 to 68.4 uV rms | tt, slow_cold, fast_hot | CI 8a2e9ea | measured |
+| Strobe after the rising clock edge | 150 to 440 ns | 257 ns | fast_hot | CI 8a2e9ea | met |
+| Gaps between phi1 and phi2 and their early copies | at least 0 ps | 41 and 54 ps | fast_hot | CI 8a2e9ea | met |
+| Ramp and vbase at the strobe against their settled phi1 values | at most 0.1 LSB10 | 0.536 LSB10 | fast_hot | CI 8a2e9ea | missed, pending |
+| Comparator noise for the two-step mode | at most 60 uV rms | 68.4 uV rms | fast_hot | CI 8a2e9ea | missed, pending |
+| Comparator power | at most 0.6 uW | 0.633 uW | fast_hot | CI 8a2e9ea | missed, pending |
+| Comparator residue on the held plates, a decision | at most 1 uV | 3.65 uV | fast_hot | CI 8a2e9ea | missed, pending |
+| Comparator threshold in the converter | reported | 3.65, 3.65 and 3.77 mV | tt, slow_cold, fast_hot | CI 8a2e9ea | measured |
 
 The drawn core's DRC (the kit's main and extra decks), LVS and the OTA gain pass in
 `signoff/integrator.toml`, and its planted layout fault (one via of the second Cs unit's top
@@ -71,10 +71,13 @@ plate left out) is caught by LVS.
 
 Parts not yet built and the known misses are listed, with their reasons, in `signoff/pending`.
 `signoff` is a tool that this project needs, and only its verdict SIGNOFF PASS is signed off.
-In CI @CI@ every locked row of the specification was met and `signoff/integrator.toml` ended
+In CI 8a2e9ea every locked row of the specification was met and `signoff/integrator.toml` ended
 SIGNOFF PASS. `signoff/pesra.toml` ended SIGNOFF OPEN, because four of the project's own rows
 for the two-step mode miss and stand in `signoff/pending`: the strobe residue and the
-comparator's noise, power and residue. Three attempts at each are in `doc/failures.rst`.
+comparator's noise, power and residue. Three attempts at each are in `doc/failures.rst`. The
+later CI c4356f0, with the trim code that the trim bench now chooses (4), failed, because two of
+its whole-converter runs stopped the simulator at a clock edge, and code 5 is committed again
+(see Trim).
 
 ## Getting started
 
@@ -205,13 +208,16 @@ benches of one corner share one set of these block runs (`build/blocks/`).
 ### Trim
 
 The `trim` bench runs one transfer in each range at the middle code 8 at the typical corner
-and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. With the
-new comparator and clock generator it measured +1.456 % and +1.487 % at code 8 and chose 4
-(CI 8a2e9ea), which is committed in `spice/trim.spice`, and every other bench uses it
-unchanged; at code 4 the gain errors are @trim_gain@ (CI @CI@). The code before was 5, from
-+1.360 % and +1.314 % with the earlier comparator and clock generator. On the schematic the
-errors were +0.38 % and the code 7: the wiring of the drawn core raises the step by about 1 %,
-mostly through 0.2 to 0.4 fF from each Cs unit's left plate to its right plate and to sum.
+and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. On the
+drawn core with the earlier comparator and clock generator it measured +1.360 % and +1.314 %
+at code 8 and chose 5, which is committed in `spice/trim.spice`, and every other bench uses
+it unchanged. At code 5 the gain errors of the present design are -0.47 to +0.30 % (CI 8a2e9ea). On the
+present design the bench measures +1.456 % and +1.487 % and chooses 4, but at code 4 two
+whole-converter runs at tt stopped the simulator at a clock edge (CI c4356f0, gain errors
+-0.85 to -0.10 % in the runs that finished), so code 5 stays until that stop is mended
+(`trim_choice` in `signoff/pending`). On the schematic the errors were +0.38 % and the code 7:
+the wiring of the drawn core raises the step by about 1 %, mostly through 0.2 to 0.4 fF from
+each Cs unit's left plate to its right plate and to sum.
 
 ## Drawn core
 
@@ -311,7 +317,7 @@ model and agreement benches of a corner share. A clean clone's `.ci/run` with an
 | Commit | CPU (user and system) | Wall on 8 cores | Result |
 |---|---|---|---|
 | 8a2e9ea, trim code 5 | 26,712 s (7.42 h) | 70.2 min, with `make crossings` running at nice 19 beside it | 156 passed, 0 failed |
-@@CI2@@
+| c4356f0, trim code 4 | 24,515 s (6.81 h) | 65.3 min, alone | 155 passed, 1 failed: two converter runs stopped at a clock edge |
 
 CI thus stays inside its 120 minutes on 8 cores but misses its 30-minute aim, and its CPU is
 more than the 3.5 hours that would let it finish within 120 minutes on a 2-core machine. The
