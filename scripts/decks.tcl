@@ -1,5 +1,7 @@
 # Decks of the command benches, written from the project's benches and run side by side
 
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
+
 namespace eval decks {}
 
 # A project file with $ROOT filled in and the project's own includes read
@@ -81,7 +83,7 @@ proc decks::shared {root header netlist decks {max_polls 3600}} {
     foreach {name text} $decks {
         lappend material $name [string map [list $header HEADER $netlist NETLIST] $text]
     }
-    lappend material [usable_header [read_file $header]] [usable_header [read_file $netlist]]
+    lappend material [without_run_lines [runs::read_text $header]] [without_run_lines [runs::read_text $netlist]]
     set key [lindex [exec sha256sum << [join $material \n]] 0]
     set folder [file join $root build blocks $key]
     file mkdir $folder
@@ -107,7 +109,7 @@ proc decks::shared {root header netlist decks {max_polls 3600}} {
             return $folder
         }
         if {[file exists [file join $folder failed]]} {
-            error "block run failed: [string trim [read_file [file join $folder failed]]]"
+            error "block run failed: [string trim [runs::read_text [file join $folder failed]]]"
         }
         after 2000
     }
@@ -116,7 +118,7 @@ proc decks::shared {root header netlist decks {max_polls 3600}} {
 
 # A header or netlist without its comments and the lines that name the bench's own run, which the
 # block decks do not read
-proc decks::usable_header {text} {
+proc decks::without_run_lines {text} {
     set lines {}
     foreach line [split $text \n] {
         if {[string match {\**} $line] || [regexp -nocase {^\s*\.param\s+(fullscale|signoff_spare)} $line]} {
@@ -125,11 +127,4 @@ proc decks::usable_header {text} {
         lappend lines $line
     }
     return [join $lines \n]
-}
-
-proc decks::read_file {path} {
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
 }

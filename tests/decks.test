@@ -31,7 +31,7 @@ test shared-once {two benches with equal headers in other folders share one run}
     set other [write [file join $top cells2.spice] "* The cells of bench agreement"]
     set first [decks::shared $top $one $netlist [list a [tiny $one $netlist 0.3]]]
     set second [decks::shared $top $two $other [list a [tiny $two $other 0.3]]]
-    list [expr {$first eq $second}] [regexp {v\(a\) = 3\.0+e-01} [decks::read_file [file join $first a run.log]]]
+    list [expr {$first eq $second}] [regexp {v\(a\) = 3\.0+e-01} [runs::read_text [file join $first a run.log]]]
 } -result {1 1}
 
 test shared-corner {another temperature gets runs of its own} -body {
@@ -58,7 +58,7 @@ test shared-unfinished {a run that never ends fails after the last poll} -body {
     set header [write [file join $top h.spice] ".temp 27"]
     set netlist [write [file join $top cells.spice] "* cells"]
     set decks [list a [tiny $header $netlist 0.3]]
-    set key [lindex [exec sha256sum << [join [list a [string map [list $header HEADER $netlist NETLIST] [tiny $header $netlist 0.3]] [decks::usable_header [decks::read_file $header]] [decks::usable_header [decks::read_file $netlist]]] \n]] 0]
+    set key [lindex [exec sha256sum << [join [list a [string map [list $header HEADER $netlist NETLIST] [tiny $header $netlist 0.3]] [decks::without_run_lines [runs::read_text $header]] [decks::without_run_lines [runs::read_text $netlist]]] \n]] 0]
     file mkdir [file join $top build blocks $key]
     write [file join $top build blocks $key owner] 1
     decks::shared $top $header $netlist $decks 2
