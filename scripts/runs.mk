@@ -27,9 +27,13 @@ RUN_ARGS_overrange := overrange --corner tt
 RUN_ARGS_droop := hold --corner fast_hot --at target=0.1,0.65 --at strobes=400 -j 2
 RUN_ARGS_untrimmed := ramp --corner tt --samples 10 --at trim_b0=0 --at trim_b1=0 --at trim_b2=0 --at trim_b3=1 -j 2
 
+# start-up at tt: supplies, references and bias ramped from zero, the first start at each time
+STARTUP_JOBS ?= 2
+RUN_ARGS_startup := startup --corner tt --at start_us=6,9,12,15,18,21,26,31 -j $(STARTUP_JOBS)
+
 CROSSING_RUNS := $(CROSSINGS:%=crossing_%) crossing_locked $(CROSSINGS:%=convert_%)
 
-.PHONY: crossings design-runs
+.PHONY: crossings design-runs startup
 
 crossings: $(CROSSING_RUNS:%=$(RUNS)_%.rc)
 	tclsh scripts/runs.tcl crossings doc/crossings.rst $(CROSSING_RUNS)
@@ -53,7 +57,14 @@ $(RUNS)_long.rc: $(RUNS_CONFIG) $(NETLISTS) build/layout/integrator_pex.spice bu
 	( $(call runs_sim,settle) ) & ( $(call runs_sim,overrange) ) & wait
 	cat $(RUNS)_settle.rc $(RUNS)_overrange.rc > $@
 
+# One line a start time: vcm at the first start, both conversions' codes and fractional codes,
+# and the count of failed conversions.
+startup: $(RUNS)_startup.rc
+	@grep '^startup ' $(RUNS)_startup.log
+	@test "$$(cat $<)" = 0
+
 $(CROSSING_RUNS:%=$(RUNS)_%.rc): benches/ota.sp benches/loop.sp benches/ramp.sp benches/comparator.sp benches/hold.sp benches/clockgen.sp
 $(CROSSINGS:%=$(RUNS)_convert_%.rc): benches/convert.sp benches/converter.spice build/verilator/pesra_ctrl.so
 $(RUNS)_droop.rc: benches/hold.sp
 $(RUNS)_untrimmed.rc: benches/ramp.sp
+$(RUNS)_startup.rc: benches/startup.sp build/verilator/pesra_ctrl.so
