@@ -52,6 +52,14 @@ then sample vin, and the signal ramp counts up from minus the reference count un
 comparator trips or the count reaches 255. The result is clamped to 0 to 255 and is reported
 with valid.
 
+After power-up the bias cell charges vcm into its decoupling, and a conversion needs vcm
+settled: start the first one at least 20 us after avdd, vref, vbase and the bias reach their
+levels (Timing). One started earlier may end with error or with a wrong code and valid high.
+At tt, with every source ramped from zero in 1 us (``make startup`` on 8fd1115, input 64 LSB
+in the 0.5 V range), a start 5 us after the ramp ended with error, one 8 us after gave code 59
+with valid high, and starts 11 to 17 us after gave code 64 with trips 0.14 to 0.21 LSB below
+those of a late start; from 20 us on they matched a late start to 0.001 LSB.
+
 An example in the 0.25 V range, with vrefs at 0.25 V and vin at 0.375 V, at the typical
 corner where a step is 0.973 mV: the reference ramp trips after about 52 steps and the signal
 ramp after about 180, so the code is 128. The conversion takes 14 clocks of sampling and
@@ -147,6 +155,11 @@ Timing
    * - Comparator decision at 1 mV
      - 33 to 59 ns
      - after clkc, fast_hot to slow_cold (comparator bench), latched before the falling edge
+   * - Power-up to the first start
+     - at least 20 us
+     - from avdd, vref, vbase and the bias at their levels to the edge that samples start; tt
+       only (``make startup`` on 8fd1115), where vcm came within 10 mV of its level 19.9 us
+       after the 1 us ramp; the other corners are not run
    * - start to busy
      - same edge
      - start is sampled on a rising edge, and busy rises on that edge
@@ -193,7 +206,7 @@ worst over the corners and both ranges unless the row says otherwise.
    * - Gain error at trim code 5
      - ±1.5 % FS
      - -0.468 %
-     - fast_hot, 0.5 V range
+     - fast_hot, 0.5 V range, vrefs 0.25 V
      - extracted
      - CI 8a2e9ea
    * - Gain error before trim (code 8)
@@ -363,9 +376,16 @@ comparator and clock generator (CI 8a6ef6b). At code 8 the 0.25 V range gave a s
 194.61 LSB from its fractional codes, an error of +1.360 %, and the 0.5 V range +1.314 %.
 Their mean is +1.337 %, which is 3.42 codes, so the bench chose 8 - 3 = 5. That code is
 committed in ``spice/trim.spice``, and with the present design the gain errors at code 5 are
--0.47 to +0.30 % over every corner and both ranges (CI 8a2e9ea). The present design measures +1.456 %
-and +1.487 % at code 8, which asks for code 4. Code 4 is not committed yet, because two
-converter runs stopped the simulator at a clock edge with it (``doc/failures.rst``).
+-0.47 to +0.30 % over every corner and both ranges with vrefs at 0.25 V (CI 8a2e9ea). The
+present design measures +1.456 % and +1.487 % at code 8, which asks for code 4. Code 4 is not
+committed yet, because two converter runs stopped the simulator at a clock edge with it
+(``doc/failures.rst``).
+
+The gain rows of the electrical table are therefore measured with vrefs at 0.25 V and at the
+committed code 5, not at code 4, which this procedure chooses on the present design. At code
+4, with vrefs at 0.25 V, the transfer runs that finished gave -0.85 to -0.10 % (CI c4356f0).
+The gain with vrefs at 0.30 V is not measured; the held plate's droop at fast_hot, which is
+open in the pending list, lowers it as vrefs rises.
 
 Area
 ----

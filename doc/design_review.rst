@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan and worked concrete cases through it (R1 to R14, S1). The first
 cut was reviewed again on its netlists, benches and scripts (C1 to C15), the signed-off 8-bit
-design on its waveforms (D1, D2), and the plan of the two-step mode (T1 to T6). The table keeps each
-fault that held, what was done about it, and the run or test that covers it. "Not run yet"
-marks a cover whose part comes later; those parts stand in ``signoff/pending``.
+design on its waveforms (D1 to D3), and the plan of the two-step mode (T1 to T6). The table
+keeps each fault that held, what was done about it, and the run or test that covers it. "Not
+run yet" marks a cover whose part comes later; those parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +287,12 @@ marks a cover whose part comes later; those parts stand in ``signoff/pending``.
        takes its comparator offset from that figure.
      - ``comparator`` bench and ``model`` bench at every corner in CI, run;
        ``tests/model.test`` (the model stops when the threshold is missing), run.
+   * - D3
+     - At tt a start 8 us after power-up, with vcm still charging, gave code 59 for 64, valid
+       high.
+     - serious
+     - The datasheet gives at least 20 us from power-up to the first start.
+     - ``make startup`` on 8fd1115, run.
    * - T1
      - The step back of the two-step mode landed on the last level that did not trip, with no
        margin, so about 4 % of ramps would start the fine climb above the input.

@@ -41,7 +41,7 @@ area, power and plots.
 | Failed conversions at 1/8 and 7/8 of scale | 0 | 0 | every corner, both ranges | CI 8a2e9ea | met |
 | Offset after reference subtraction | -2 to 2 LSB | +0.063 LSB | fast_hot | CI 8a2e9ea | met |
 | Offset, mismatch run | -2 to 2 LSB | +0.099 LSB | tt sample 5 | CI 8a2e9ea | met |
-| Gain error at trim code 5 | -1.5 to 1.5 % FS | -0.468 % | fast_hot, 0.5 V range | CI 8a2e9ea | met |
+| Gain error at trim code 5 | -1.5 to 1.5 % FS | -0.468 % | fast_hot, 0.5 V range, vrefs 0.25 V | CI 8a2e9ea | met |
 | Gain error before trim, code 8 | reported | +1.456 % and +1.487 % | tt, 0.25 and 0.5 V ranges | CI 8a2e9ea | measured |
 | Trim code chosen by the trim bench | reported | 4 | tt | CI 8a2e9ea | measured |
 | Step ratio of the two ranges | 1.98 to 2.02 | 2.0036 | fast_hot | CI 8a2e9ea | met |
@@ -211,7 +211,7 @@ The `trim` bench runs one transfer in each range at the middle code 8 at the typ
 and chooses the code that cancels the mean of the two gain errors, at 0.39 % a code. On the
 drawn core with the earlier comparator and clock generator it measured +1.360 % and +1.314 %
 at code 8 and chose 5, which is committed in `spice/trim.spice`, and every other bench uses
-it unchanged. At code 5 the gain errors of the present design are -0.47 to +0.30 % (CI 8a2e9ea). On the
+it unchanged. At code 5 the gain errors of the present design are -0.47 to +0.30 % with vrefs at 0.25 V (CI 8a2e9ea). On the
 present design the bench measures +1.456 % and +1.487 % and chooses 4, but at code 4 two
 whole-converter runs at tt stopped the simulator at a clock edge (CI c4356f0, gain errors
 -0.85 to -0.10 % in the runs that finished), so code 5 stays until that stop is mended
@@ -258,7 +258,9 @@ runs each block's shortest bench, and the whole converter on two inputs, where p
 temperature and passives go opposite ways (`doc/crossings.rst`), and `make design-runs` runs
 the settling after a full-scale conversion, the droop of a held plate at fast_hot, a reference
 above the window on transistors and the untrimmed gain over the mismatch run
-(`doc/design_runs.rst`). The last `make crossings` ran on 8a2e9ea, with the new clock generator
+(`doc/design_runs.rst`). `make startup` ramps the supplies, references and bias from zero at tt
+and starts the first conversion at eight times after them, one line each; the datasheet's wait
+from power-up to the first start comes from it. The last `make crossings` ran on 8a2e9ea, with the new clock generator
 and comparator: every row of the specification held, the converter converted both inputs at
 every crossing, and the strobe came 226 to 349 ns after the edge. The comparator missed its
 two-step budgets there as at the locked corners (60 to 79 uV, up to 0.753 uW, up to 2.70 uV a
