@@ -61,6 +61,11 @@ xsitu_sample_hold vin vrefs ramp vbase vcm sh_top_b sel_vin sel_vin_b sel_vrefs 
 
 .option reltol=1e-5
 
+* the committed trim code, for the converter circuit below. The sed there copies this line into
+* situ.inc: a path given through circbyline is lowercased by ngspice, which breaks under a
+* folder whose name has capitals.
+.include $ROOT/spice/trim.spice
+
 .control
 let vsup = @vdd[dc]
 let vh = 0.5*vsup
@@ -338,7 +343,6 @@ shell sed -n -e /^[.]lib/wsitu.inc -e /^[.]include/wsitu.inc -e /^[.]temp/wsitu.
 set noglob
 circbyline comparator in the converter
 circbyline .include situ.inc
-circbyline .include $ROOT/spice/trim.spice
 circbyline vavdd avdd 0 { vdd }
 circbyline vvref vref_source 0 0.5
 circbyline rvref vref_source vref 1k
