@@ -53,12 +53,12 @@ comparator trips or the count reaches 255. The result is clamped to 0 to 255 and
 with valid.
 
 After power-up the bias cell charges vcm into its decoupling, and a conversion needs vcm
-settled: start the first one at least 20 us after avdd, vref, vbase and the bias reach their
-levels (Timing). One started earlier may end with error or with a wrong code and valid high.
-At tt, with every source ramped from zero in 1 us (``make startup`` on 8fd1115, input 64 LSB
-in the 0.5 V range), a start 5 us after the ramp ended with error, one 8 us after gave code 59
-with valid high, and starts 11 to 17 us after gave code 64 with trips 0.14 to 0.21 LSB below
-those of a late start; from 20 us on they matched a late start to 0.001 LSB.
+settled, so the first start waits for the time from power-up that the Timing table gives. A
+conversion started earlier may end with error or with a wrong code and valid high. At tt, with
+every source ramped from zero in 1 us (``make startup`` on 8fd1115, input 64 LSB in the 0.5 V
+range), a start 5 us after the ramp ended with error, one 8 us after gave code 59 with valid
+high, and starts 11 to 17 us after gave code 64 with trips 0.14 to 0.21 LSB below those of a
+late start; from 20 us on they matched a late start to 0.001 LSB.
 
 An example in the 0.25 V range, with vrefs at 0.25 V and vin at 0.375 V, at the typical
 corner where a step is 0.973 mV: the reference ramp trips after about 52 steps and the signal

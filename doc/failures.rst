@@ -227,6 +227,12 @@ signoff did not see that the convert deck uses its code
    the check reads only the first word after ``=``. The deck writes those expressions without
    spaces.
 
+Comparator bench failed under a folder with capitals
+   A clean-clone CI under ``/tmp/ci.qNlC`` failed its comparator, model and agreement runs:
+   the in-situ circuit took ``trim.spice`` through ``circbyline``, whose line ngspice lowercases,
+   so the path named a folder that did not exist. The include now stands in the deck, and the
+   sed that builds ``situ.inc`` copies it; the bench ran under ``/tmp/CapTest/Clean``.
+
 Ramp control section ran without its swing
    The first ramp deck with a full swing judged only the strobes of the two 64-step ramps. A
    ``.param`` is not a vector in the ``.control`` section, so ``swing`` read as zero there and
