@@ -40,27 +40,9 @@ vclk clk 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
 vrst rst_n 0 pwl(0 0 1.5u 0 {1.5u + 2n} {vdd})
 vstart start 0 pwl(0 0 2.6u 0 {2.6u + 2n} {vdd} 3.6u {vdd} {3.6u + 2n} 0
 + {second - 0.4u} 0 {second - 0.4u + 2n} {vdd} {second + 0.6u} {vdd} {second + 0.6u + 2n} 0)
-vrange range 0 {range_bit * vdd}
-vtrim0 trim0 0 {trim_b0 * vdd}
-vtrim1 trim1 0 {trim_b1 * vdd}
-vtrim2 trim2 0 {trim_b2 * vdd}
-vtrim3 trim3 0 {trim_b3 * vdd}
 
-xlogic clk rst_n start range trim0 trim1 trim2 trim3 comp code0 code1 code2 code3 code4 code5 code6 code7
-+ valid error busy sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b sh_ramp sh_ramp_b int_rst int_rst_b
-+ ramp_en comp_en range_q range_qb trim_q0 trim_q1 trim_q2 trim_q3 trim_qb0 trim_qb1 trim_qb2 trim_qb3
-+ pesra_logic
-
-xdut vin_pin vrefs_pin vref vbase ibias clk sh_top_b sel_vin sel_vin_b sel_vrefs sel_vrefs_b
-+ sh_ramp sh_ramp_b int_rst int_rst_b ramp_en comp_en range_q range_qb
-+ trim_q0 trim_q1 trim_q2 trim_q3 trim_qb0 trim_qb1 trim_qb2 trim_qb3 comp avdd 0 pesra
-
-* the logic's input pin on comp
-ccomp_load comp 0 2f
-
-* Each deck sets its own reltol. trap took a fifth off the time points, but stopped with
-* "timestep too small" in five of 37 runs of the sign-off, so the converter stays on gear.
-.options vntol=1e-6 method=gear
+* the analog top and the control logic, with the range and trim pins and the load on comp
+.include converter_core.spice
 
 * saved vectors: what the figures are read from
 .save v(clk) v(comp_en) v(comp) v(busy) v(valid) v(error) v(range_q) v(int_rst) v(ramp_en) v(vin) v(vrefs) v(avdd)

@@ -52,7 +52,7 @@ $(RUNS)_%.rc: $(RUNS_CONFIG) $(NETLISTS) build/layout/integrator_pex.spice
 	@mkdir -p build/signoff
 	$(call runs_sim,$*)
 
-$(RUNS)_long.rc: $(RUNS_CONFIG) $(NETLISTS) build/layout/integrator_pex.spice build/verilator/pesra_ctrl.so benches/settle.sp benches/overrange.sp benches/free_run.spice
+$(RUNS)_long.rc: $(RUNS_CONFIG) $(NETLISTS) build/layout/integrator_pex.spice build/verilator/pesra_ctrl.so benches/settle.sp benches/overrange.sp benches/free_run.spice benches/converter_core.spice
 	@mkdir -p build/signoff
 	( $(call runs_sim,settle) ) & ( $(call runs_sim,overrange) ) & wait
 	cat $(RUNS)_settle.rc $(RUNS)_overrange.rc > $@
@@ -64,7 +64,7 @@ startup: $(RUNS)_startup.rc
 	@test "$$(cat $<)" = 0
 
 $(CROSSING_RUNS:%=$(RUNS)_%.rc): benches/ota.sp benches/loop.sp benches/ramp.sp benches/comparator.sp benches/hold.sp benches/clockgen.sp
-$(CROSSINGS:%=$(RUNS)_convert_%.rc): benches/convert.sp benches/converter.spice build/verilator/pesra_ctrl.so
+$(CROSSINGS:%=$(RUNS)_convert_%.rc): benches/convert.sp benches/converter.spice benches/converter_core.spice build/verilator/pesra_ctrl.so
 $(RUNS)_droop.rc: benches/hold.sp
 $(RUNS)_untrimmed.rc: benches/ramp.sp
-$(RUNS)_startup.rc: benches/startup.sp build/verilator/pesra_ctrl.so
+$(RUNS)_startup.rc: benches/startup.sp benches/converter_core.spice build/verilator/pesra_ctrl.so
