@@ -322,6 +322,7 @@ model and agreement benches of a corner share. A clean clone's `.ci/run` with an
 | c4356f0, trim code 4 | 24,515 s (6.81 h) | 65.3 min, alone | 155 passed, 1 failed: two converter runs stopped at a clock edge |
 | 71883bc | 23,535 s (6.54 h) | 60.4 min, alone | 155 passed, 1 failed: the comparator bench lost `trim.spice` under a folder with capitals (`doc/failures.rst`) |
 | 6735548 | 24,873 s (6.91 h) | 63.9 min, alone | 156 passed, 0 failed; every sign-off figure as in 8a2e9ea |
+| 589ec55 | 30,091 s (8.36 h) | 76.4 min, alone | 156 passed, 0 failed; every sign-off figure as in 8a2e9ea, with the same decks as 6735548 |
 
 CI thus stays inside its 120 minutes on 8 cores but misses its 30-minute aim, and its CPU is
 more than the 3.5 hours that would let it finish within 120 minutes on a 2-core machine. The
